@@ -1,0 +1,56 @@
+Rouvane small-signal bandwidth, tail current and cascode bias resistance, both polarities
+.include ../ip/rouvane.sp
+.include modulator.sp
+.include pad.sp
+.include fixture.inc
+
+xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane
+
+* balanced 50 ohm source, 1 V differential
+vsourcep sourcep 0 dc {vdd - 0.4} ac 0.5
+vsourcen sourcen 0 dc {vdd - 0.4} ac 0.5 180
+
+* test currents into the cascode bases, off in the bandwidth run
+iprobep 0 xdut.casbp dc 0 ac 0
+iproben 0 xdut.casbn dc 0 ac 0
+
+.control
+set num_threads=1
+foreach polarity 0 1
+  alterparam polarity=$polarity
+  reset
+
+  * bandwidth
+  ac dec 50 100meg 60g
+  let gain = mag(v(outp) - v(outn))
+  meas ac gain_low find gain at=100meg
+  let relative = gain/gain_low
+  meas ac bw_hz when relative=0.70711 fall=1
+  let bw_ghz = bw_hz/1e9
+  print bw_ghz
+
+  * tail against 0.7 vref over rsil
+  op
+  let tail_v = v(xdut.tail)
+  let tail_ohm = @n.xdut.xoutstage.xtail.nr1[r_dc]
+  let tail_ma = 1000*tail_v/tail_ohm
+  let tail_target_ma = 1000*0.7*v(vref)/tail_ohm
+  print tail_v tail_ma tail_target_ma
+
+  * cascode bias DC output resistance
+  alter @vsourcep[acmag] = 0
+  alter @vsourcen[acmag] = 0
+  alter @iprobep[acmag] = 1
+  alter @iproben[acmag] = 1
+  ac lin 1 1k 1k
+  let casbias_p_ohm = mag(v(xdut.casbp))
+  let casbias_n_ohm = mag(v(xdut.casbn))
+  print casbias_p_ohm casbias_n_ohm
+  alter @vsourcep[acmag] = 0.5
+  alter @vsourcen[acmag] = 0.5
+  alter @iprobep[acmag] = 0
+  alter @iproben[acmag] = 0
+end
+rusage time
+.endc
+.end

@@ -1,0 +1,152 @@
+"""Modulator bias after one trim at typical: the trim search and the bias error at the row's corner.
+
+For each target the typical corner is run at two codes, the code that meets the target is
+interpolated, rounded and checked, and then that code is run at the row's corner with the same
+mismatch seed. Each level comes from its own short transient with the input held, so the
+level servo has settled on that state as it does under data.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+TARGETS = (0.3, 0.4, 0.5, -0.3, -0.4, -0.5)
+SEARCH_CODES = (32, 48)
+DAC_NODE = "xdut.xtrimdac.dac"
+
+
+class SimulationError(Exception):
+    pass
+
+
+def typical(header, corner):
+    """The row's header moved to the typical corner, keeping its mismatch sections and seed."""
+    swaps = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
+    text = re.sub(r"\b(mos|res|cap|hbt|dio)_[a-z]+(?=_mismatch\b|\b)", lambda match: f"{match[1]}_{swaps[match[1]]}", header)
+    text, temps = re.subn(r"(?m)^\.temp .*$", f".temp {corner['temp']}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={corner['vdd']}", text)
+    for name, value in corner.get("params", {}).items():
+        text = re.sub(rf"(?m)^\.param {name}=.*$", f".param {name}={value}", text)
+    if temps != 1 or supplies != 1:
+        raise SimulationError("the header has no single .temp and .param vdd to move to the typical corner")
+    return text
+
+
+def typical_corner():
+    limits = tomllib.loads((ROOT / "signoff" / "rouvane.limits.toml").read_text())
+    return next(corner for corner in limits["corner"] if corner["name"] == "tt")
+
+
+def deck(header, netlist, cases):
+    """One ngspice run of several (target, code) cases, each printing its levels."""
+    lines = [
+        "* Rouvane static bias levels",
+        header,
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "ip" / "rouvane.sp"}"',
+        f'.include "{BENCH / "modulator.sp"}"',
+        f'.include "{BENCH / "pad.sp"}"',
+        f'.include "{BENCH / "fixture.inc"}"',
+        "xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane",
+        ".param held=1",
+        "vdata data 0 {held}",
+        "bsourcep sourcep 0 v = vdd - 0.4 + 0.1*v(data)",
+        "bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)",
+        ".control",
+        "set num_threads=1",
+    ]
+    for number, (target, code) in enumerate(cases):
+        lines += [
+            f"alterparam polarity={0 if target > 0 else 1}",
+            f"alterparam difference={abs(target)}",
+            f"alterparam code={code}",
+            "alterparam held=1",
+            "reset",
+            "tran 10p 0.5n 0 10p",
+            "let vdiff = v(outp) - v(outn)",
+            f"meas tran case{number}_high avg vdiff from=0.3n to=0.5n",
+            f"meas tran case{number}_dac avg v({DAC_NODE}) from=0.3n to=0.5n",
+            "alterparam held=-1",
+            "reset",
+            "tran 10p 0.5n 0 10p",
+            "let vdiff = v(outp) - v(outn)",
+            f"meas tran case{number}_low avg vdiff from=0.3n to=0.5n",
+        ]
+    return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
+
+
+def simulate(name, header, netlist, cases, folder):
+    """Run the cases; {case: (midpoint of V(outp) - V(outn), DAC node voltage)}."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck(header, netlist, cases))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    Path(folder, f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted", log):
+        raise SimulationError(f"ngspice failed in {name}; see {name}.log")
+    found = {}
+    for number in range(len(cases)):
+        values = [re.search(rf"(?m)^case{number}_{what}\s+=\s+(\S+)", log) for what in ("high", "low", "dac")]
+        if not all(values):
+            raise SimulationError(f"{name}.log has no levels for case {number}")
+        high, low, dac = (float(value[1]) for value in values)
+        found[number] = ((high + low) / 2, dac)
+    return found
+
+
+def reverse(target, vdiff):
+    """Cathode less anode: the cathode is on outp for a positive target, on outn for a negative one."""
+    return vdiff if target > 0 else -vdiff
+
+
+def trim_code(target, first, second, codes=SEARCH_CODES):
+    """The code, 0 to 63, that puts the reverse bias on |target|, from its values at two codes."""
+    slope = (second - first) / (codes[1] - codes[0])
+    if slope <= 0:
+        raise SimulationError(f"the bias does not rise with the code ({first:.4f} V at {codes[0]}, {second:.4f} V at {codes[1]})")
+    return min(63, max(0, round(codes[0] + (abs(target) - first) / slope)))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header_row = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    header_tt = typical(header_row, typical_corner())
+
+    # two codes at typical
+    search = [(target, code) for target in TARGETS for code in SEARCH_CODES]
+    levels = simulate("search", header_tt, netlist, search, folder)
+    codes = []
+    for k, target in enumerate(TARGETS):
+        first, second = (reverse(target, levels[2 * k + j][0]) for j in range(2))
+        codes.append(trim_code(target, first, second))
+
+    # check at typical, then the row's corner with the same seed
+    chosen = list(zip(TARGETS, codes))
+    checked = simulate("check", header_tt, netlist, chosen, folder)
+    final = checked if corner == "tt" else simulate("corner", header_row, netlist, chosen, folder)
+
+    errors = []
+    for k, (target, code) in enumerate(chosen):
+        at_tt = reverse(target, checked[k][0])
+        at_corner = reverse(target, final[k][0])
+        error = 1000 * abs(at_corner - abs(target))
+        errors.append(error)
+        print(f"* target {target:+.1f} V: code {code}, {at_tt:.4f} V at tt, {at_corner:.4f} V at {corner}, DAC node {final[k][1]:.3f} V")
+        print(f"dac_node_v = {final[k][1]:.6g}")
+        print(f"trim_code = {code}")
+    print(f"error_mv = {max(errors):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, KeyError, StopIteration) as error:
+        print(f"bias: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,30 @@
+Rouvane swing with and without the photocurrent, pol = vcc
+.include ../ip/rouvane.sp
+.include modulator.sp
+.include pad.sp
+.include prbs25.inc
+.include fixture.inc
+
+xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane
+
+* 200 mVppd into the matched input, common mode vdd - 0.4 V
+bsourcep sourcep 0 v = vdd - 0.4 + 0.1*v(data)
+bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)
+
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+foreach photo 1 0
+  alterparam polarity=1
+  alterparam photo=$photo
+  reset
+  tran 0.5p 17.2n 0 0.5p
+  let vdiff = v(outp) - v(outn)
+  wrdata photo$photo vdiff
+end
+rusage time
+.endc
+.end

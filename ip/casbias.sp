@@ -1,0 +1,27 @@
+* Cascode base bias, one per load rail
+.subckt casbias rail casb nbias gnd
+
+* Base level, 0.75 V under the rail
+xload rail casb gnd rsil w=5u l=157u                 $ 220 ohm, 291 ohm at slow
+xsink casb nbias source gnd sg13_hv_nmos w=136u l=0.5u ng=17  $ 3.4 mA at the nbias density
+xsense source gnd gnd rsil w=6.8u l=143u
+
+* Decoupling to the rail
+xcap1 casb rail cap_cmim w=44u l=44u                 $ 4 x 2.9 pF, over 10 pF at cap_bcs
+xcap2 casb rail cap_cmim w=44u l=44u
+xcap3 casb rail cap_cmim w=44u l=44u
+xcap4 casb rail cap_cmim w=44u l=44u
+
+* Power-up clamp
+* While nbias is low, the clamp follower drives the sink's own sense resistor
+* from 0.68 of the rail and pulls casb to 1.7 to 1.9 V, so the idle switch under
+* the cascode stays below 1.6 V. Sharing the sense resistor keeps the handover
+* from stacking both currents, which would pull casb far below its clamp level.
+xtop rail level gnd rppd w=0.5u l=180u               $ 11 uA at a 3.2 V rail, the only standing current
+xbottom level gnd gnd rppd w=0.5u l=390u
+xhold level gnd cap_cmim w=10u l=10u
+xlift clamp nbias level level sg13_hv_pmos w=2u l=1u  $ lets go near nbias = 1.4 V at a 3.2 V rail
+xdrop clamp nbias gnd gnd sg13_hv_nmos w=0.5u l=10u   $ weak, holds the clamp gate at gnd in operation
+xclamp casb clamp source gnd sg13_hv_nmos w=200u l=0.5u ng=20
+
+.ends casbias

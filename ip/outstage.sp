@@ -1,0 +1,25 @@
+* Output stage: switching pair, cascodes, rsil tail and rsil loads
+.subckt outstage corep coren loadp loadn basep basen casbp casbn casp casn tail gnd
+
+* switching pair, basep pulls coren down
+xswp casn basep tail gnd npn13G2 Nx=10           $ peak fT near 20 mA, the tail runs 21 to 34 mA
+xswn casp basen tail gnd npn13G2 Nx=10
+
+* cascodes
+xcasp corep casbp casp gnd npn13G2 Nx=10         $ matches the switch current density, 19 fF on the output
+xcasn coren casbn casn gnd npn13G2 Nx=10
+
+* tail, 0.35 V at T over 12.9 ohm gives 27.1 mA at typical
+xtail tail gnd gnd rsil w=40u l=72.4u             $ RL/2.714, wide for 34 mA at the fast corner
+
+* loads, 34.75 ohm plus 0.25 ohm of shunt coil makes RL = 35 ohm, I x RL = 0.95 V
+xloadp loadp corep gnd rsil w=16u l=78.2u        $ 16 um holds about 47 contacts for the 14 mA mean
+xloadn loadn coren gnd rsil w=16u l=78.2u
+
+* estimated wiring
+xwcorep corep gnd cparasitic c=15f
+xwcoren coren gnd cparasitic c=15f
+xwcasp casp gnd cparasitic c=8f
+xwcasn casn gnd cparasitic c=8f
+xwtail tail gnd cparasitic c=10f
+.ends outstage

@@ -1,0 +1,27 @@
+* Rouvane top level: leaf blocks and peaking coils, wiring only
+.subckt rouvane inp inn outp outn vlp vln vcc gnd vref t5 t4 t3 t2 t1 t0 pol
+
+* data path
+xinbuf inp inn bufp bufn vcc gnd nbias inbuf
+xpredriver bufp bufn basep basen vcc gnd nbias servo predriver
+xoutstage corep coren loadp loadn basep basen casbp casbn casp casn tail gnd outstage
+
+* peaking coils
+xshuntp vlp loadp gnd coil l=20p
+xshuntn vln loadn gnd coil l=20p
+xseriesp corep outp gnd coil l=450p
+xseriesn coren outn gnd coil l=450p
+
+* cascode bases
+xcasbiasp vlp casbp nbias gnd casbias
+xcasbiasn vln casbn nbias gnd casbias
+
+* bias trim
+xtrimdac casp casn pol t5 t4 t3 t2 t1 t0 tbias trimsense trimref nbias vref vcc gnd trimdac
+
+* bias loops
+xbias vcc gnd vref nbias refsense servoref bias
+xrefamp vref refsense nbias vcc gnd biasamp
+xtrimamp trimref trimsense tbias vcc gnd biasamp
+xservoamp tail servoref servo vcc gnd biasamp
+.ends rouvane
