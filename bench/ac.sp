@@ -6,9 +6,10 @@ Rouvane small-signal bandwidth, tail current and cascode bias resistance, both p
 
 xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane
 
-* balanced 50 ohm source, 1 V differential
-vsourcep sourcep 0 dc {vdd - 0.4} ac 0.5
-vsourcen sourcen 0 dc {vdd - 0.4} ac 0.5 180
+* 50 ohm source, 1 V differential, balanced unless held
+.param held=0
+vsourcep sourcep 0 dc {vdd - 0.4 + 0.1*held} ac 0.5
+vsourcen sourcen 0 dc {vdd - 0.4 - 0.1*held} ac 0.5 180
 
 * test currents into the cascode bases, off in the bandwidth run
 iprobep 0 xdut.casbp dc 0 ac 0
@@ -29,13 +30,16 @@ foreach polarity 0 1
   let bw_ghz = bw_hz/1e9
   print bw_ghz
 
-  * tail against 0.7 vref over rsil
+  * tail against 0.7 vref over rsil, with the input held as under data
+  alterparam held=1
+  reset
   op
   let tail_v = v(xdut.tail)
   let tail_ohm = @n.xdut.xoutstage.xtail.nr1[r_dc]
   let tail_ma = 1000*tail_v/tail_ohm
   let tail_target_ma = 1000*0.7*v(vref)/tail_ohm
-  print tail_v tail_ma tail_target_ma
+  let tail_ratio = tail_ma/tail_target_ma
+  print tail_v tail_ma tail_target_ma tail_ratio
 
   * cascode bias DC output resistance
   alter @vsourcep[acmag] = 0
@@ -46,10 +50,7 @@ foreach polarity 0 1
   let casbias_p_ohm = mag(v(xdut.casbp))
   let casbias_n_ohm = mag(v(xdut.casbn))
   print casbias_p_ohm casbias_n_ohm
-  alter @vsourcep[acmag] = 0.5
-  alter @vsourcen[acmag] = 0.5
-  alter @iprobep[acmag] = 0
-  alter @iproben[acmag] = 0
+  alterparam held=0
 end
 rusage time
 .endc

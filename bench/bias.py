@@ -111,6 +111,14 @@ def trim_code(target, first, second, codes=SEARCH_CODES):
     return min(63, max(0, round(codes[0] + (abs(target) - first) / slope)))
 
 
+def worst_error(targets, midpoints):
+    """The largest abs(bias - target) in mV over the targets, and the target that sets it."""
+    errors = [(1000 * abs(reverse(target, vdiff) - abs(target)), target) for target, vdiff in zip(targets, midpoints)]
+    if len(errors) != len(targets):
+        raise SimulationError("a target has no level")
+    return max(errors)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_row = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -131,16 +139,14 @@ def main():
     checked = simulate("check", header_tt, netlist, chosen, folder)
     final = checked if corner == "tt" else simulate("corner", header_row, netlist, chosen, folder)
 
-    errors = []
     for k, (target, code) in enumerate(chosen):
-        at_tt = reverse(target, checked[k][0])
-        at_corner = reverse(target, final[k][0])
-        error = 1000 * abs(at_corner - abs(target))
-        errors.append(error)
+        at_tt, at_corner = reverse(target, checked[k][0]), reverse(target, final[k][0])
         print(f"* target {target:+.1f} V: code {code}, {at_tt:.4f} V at tt, {at_corner:.4f} V at {corner}, DAC node {final[k][1]:.3f} V")
         print(f"dac_node_v = {final[k][1]:.6g}")
         print(f"trim_code = {code}")
-    print(f"error_mv = {max(errors):.6g}")
+    error, target = worst_error(TARGETS, [final[k][0] for k in range(len(TARGETS))])
+    print(f"error_mv = {error:.6g}")
+    print(f"* set by the {target:+.1f} V target")
     return 0
 
 

@@ -3,9 +3,9 @@ Rouvane loop gain of the three bias loops
 .include pad.sp
 .include fixture.inc
 
-* input held at its common mode
-vsourcep sourcep 0 {vdd - 0.4}
-vsourcen sourcen 0 {vdd - 0.4}
+* input held high, so the level servo works where it does under data
+vsourcep sourcep 0 {vdd - 0.3}
+vsourcen sourcen 0 {vdd - 0.5}
 
 * The top level of ip/rouvane.sp, gnd on 0, with each amplifier's feedback input on a net
 * of its own. A 1 GH coil closes each loop at DC and a 1 F cap injects the test signal there.

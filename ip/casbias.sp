@@ -14,11 +14,12 @@ xcap4 casb rail cap_cmim w=44u l=44u
 
 * Power-up clamp
 * While nbias is low, the clamp follower drives the sink's own sense resistor
-* from 0.68 of the rail and pulls casb to 1.7 to 1.9 V, so the idle switch under
-* the cascode stays below 1.6 V. Sharing the sense resistor keeps the handover
+* from 0.65 of the rail and pulls casb to about 2.05 V at a 3.2 V rail. With the
+* emitter bleeds in outstage, the idle switch under the cascode stays below
+* 1.6 V and the cascode below 2.0 V. Sharing the sense resistor keeps the handover
 * from stacking both currents, which would pull casb far below its clamp level.
-xtop rail level gnd rppd w=0.5u l=180u               $ 11 uA at a 3.2 V rail, the only standing current
-xbottom level gnd gnd rppd w=0.5u l=390u
+xtop rail level gnd rppd w=0.5u l=202u               $ 11 uA at a 3.2 V rail, the only standing current
+xbottom level gnd gnd rppd w=0.5u l=383u
 xhold level gnd cap_cmim w=10u l=10u
 xlift clamp nbias level level sg13_hv_pmos w=2u l=1u  $ lets go near nbias = 1.4 V at a 3.2 V rail
 xdrop clamp nbias gnd gnd sg13_hv_nmos w=0.5u l=10u   $ weak, holds the clamp gate at gnd in operation

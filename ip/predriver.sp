@@ -2,12 +2,12 @@
 .subckt predriver inp inn outp outn vcc gnd nbias servo
 
 * limiting pair, colp follows inp
-xpairp colm inp pairtail gnd npn13G2 Nx=4       $ 5 mA a side sits just under peak fT
+xpairp colm inp pairtail gnd npn13G2 Nx=4       $ 6 mA a side sits near peak fT
 xpairn colp inn pairtail gnd npn13G2 Nx=4
-xloadp vcc colp gnd rsil w=6u l=33u              $ 40 ohm, 0.4 V a side at 10 mA
-xloadm vcc colm gnd rsil w=6u l=33u
-xtail pairtail nbias tailsrc gnd sg13_hv_nmos w=400u l=0.5u ng=40   $ 10 mA at the nbias density
-xtailr tailsrc gnd gnd rsil w=20u l=143u
+xloadp vcc colp gnd rsil w=6u l=27u              $ 33 ohm, 0.4 V a side at 12 mA
+xloadm vcc colm gnd rsil w=6u l=27u
+xtail pairtail nbias tailsrc gnd sg13_hv_nmos w=480u l=0.5u ng=48   $ 12 mA at the nbias density
+xtailr tailsrc gnd gnd rsil w=24u l=143u
 
 * emitter followers, each with its own fixed sink
 xfolp vcc colp folp gnd npn13G2 Nx=6             $ 9 mA drives the 0.3 pF switch base past 45 GHz

@@ -1,0 +1,61 @@
+import pytest
+
+import bias
+
+
+def test_trim_code_interpolates_between_the_two_codes():
+    # 3.5 mV a code: 0.30 V at code 32 and 0.356 V at 48, so 0.4 V needs code 60.6
+    assert bias.trim_code(0.4, 0.300, 0.356) == 61
+    assert bias.trim_code(-0.3, 0.300, 0.356) == 32
+    assert bias.trim_code(0.5, 0.300, 0.356) == 63
+
+
+def test_a_bias_that_falls_with_the_code_fails():
+    with pytest.raises(bias.SimulationError):
+        bias.trim_code(0.4, 0.356, 0.300)
+
+
+def test_reverse_bias_follows_the_cathode():
+    assert bias.reverse(0.4, 0.41) == pytest.approx(0.41)
+    assert bias.reverse(-0.4, -0.39) == pytest.approx(0.39)
+    assert bias.reverse(-0.4, 0.39) == pytest.approx(-0.39)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_in_either_order(order):
+    targets = (0.3, -0.5)[::order]
+    midpoints = (0.312, -0.47)[::order]
+    error, target = bias.worst_error(targets, midpoints)
+    assert error == pytest.approx(30)
+    assert target == -0.5
+
+
+def test_a_missing_level_fails():
+    with pytest.raises(bias.SimulationError):
+        bias.worst_error((0.3, 0.4), (0.3,))
+
+
+HEADER = """.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/cornerRES.lib res_wcs_mismatch
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=3 method=gear
+.temp 85
+.param vdd=2.375
+.param vload=2.6
+"""
+
+
+def test_typical_header_keeps_the_seed_and_mismatch():
+    text = bias.typical(HEADER, {"temp": 27, "vdd": 2.5, "params": {"vload": 2.7}})
+    assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text
+    assert "cap_typ" in text and "hbt_typ" in text and "dio_tt" in text
+    assert "wcs" not in text and "_ss" not in text
+    assert ".option seed=3" in text
+    assert ".temp 27" in text and ".param vdd=2.5" in text and ".param vload=2.7" in text
+
+
+def test_a_header_without_a_temperature_fails():
+    with pytest.raises(bias.SimulationError):
+        bias.typical(HEADER.replace(".temp 85\n", ""), {"temp": 27, "vdd": 2.5})
