@@ -7,8 +7,8 @@ BUILD := build/signoff/rouvane
 
 # The main job: the 25 Gb/s eye at the typical corner, with its plot
 eye:
-	signoff sim $(CONFIG) eye25 --corner tt
-	$(PYTHON) bench/plot_eye.py --rate 25 $(BUILD)/spec/eye25 doc/eye25_tt.png
+	signoff sim $(CONFIG) eye25 --corner tt --out build/eye
+	$(PYTHON) bench/plot_eye.py --rate 25 build/eye/spec/eye25 doc/eye25_tt.png
 
 # The tests: the measurement code, then the whole sign-off of every configuration
 check: test signoff times pending

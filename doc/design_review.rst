@@ -39,7 +39,7 @@ the row says so.
        about 230 fF and shunt peaking alone cannot reach 18 GHz at slow.
      - high
      - Loads sized for their mean current, a capacitance budget at slow and
-       shunt-series peaking. RL is 35 ohm.
+       shunt-series peaking. RL is 33 ohm.
      - ``ac.bw_ghz`` at slow on the schematic now. The run on the extracted
        output stage comes with its layout, which is not drawn yet.
    * - R4

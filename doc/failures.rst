@@ -10,9 +10,13 @@ Output bandwidth short at the slow corner
 With 40 ohm loads, 6 mA followers and coils of 40 pH (shunt) and 430 pH (series),
 the ``ac`` bench gave 16.9 GHz at slow. The output pads, about 95 fF each with
 their ESD diodes, sit beside the modulator's 120 fF a side, and the followers put
-a 33 GHz pole on the switch bases. We moved RL to 35 ohm and scaled the rsil tail
-with it, so I x RL stays 0.95 V, ran the followers at 9 mA (Nx=6) and retuned the
-coils to 20 pH and 450 pH. The same bench then gave 19.0 GHz.
+a 33 GHz pole on the switch bases. Without the output pads the same circuit
+reaches about 24.6 GHz. We moved RL to 35 ohm and scaled the rsil tail with it,
+so I x RL stays 0.95 V, ran the followers at 9 mA (Nx=6) and retuned the coils to
+20 pH and 450 pH, which gave 19.0 GHz with a stand-in trim DAC. The real trim
+DAC adds its steering pair to the cascode emitters and took that back to
+18.15 GHz. We then moved RL to 33 ohm and the predriver pair to 12 mA over 33 ohm,
+which gave 19.2 GHz in a hand run of the ``ac`` deck at slow.
 
 Input pair too slow for its gain
 --------------------------------
@@ -67,3 +71,40 @@ Eye run at 32 Gb/s stopped with a timestep error
 ``eye32`` stopped at 7.34 ns with "timestep too small" in a predriver pair
 device, with a 0.5 ps step limit. Raising ``itl4`` or tightening ``abstol`` did
 not help. A 0.4 ps step limit runs through.
+
+Cascode emitter floating under the start-up clamp
+-------------------------------------------------
+
+With the load rails up 5 us before vcc, the ``casbias`` clamp held the cascode
+base at 1.88 V, but the cascode emitter carried no current and floated. As vcc
+ramped, the steering pair's gate pulled it up through its overlap capacitance,
+and the switch below reached 1.67 V in ``startup`` at tt. A 10 kohm rppd bleed
+from each cascode emitter to ground now keeps current in the cascode.
+
+Start-up clamp letting go too early
+-----------------------------------
+
+With the bleeds in, the switch still reached 1.60 V at tt in the same supply
+order, this time during the handover. The clamp let go at about 85% of the final
+nbias, while the cascode-bias sink was still short of its 3.4 mA, so the cascode
+base overshot by 0.3 V before the level servo had lifted T. A 1 pF MIM on the
+clamp gate now makes the clamp let go over a few hundred ns, after the sink is
+up. The 1 pF slowed the clamp's own start at the slow corner (1.63 V at the end
+of the rail ramp), so the PMOS that charges the clamp gate went from 2 um to
+12 um wide. The worst start-up figures are now 1.97 V on a cascode (fast) and
+1.55 V on a switch (slow). The window is narrow: with T at zero and a 3.2 V rail,
+the cascode emitter must stay between 1.2 and 1.6 V, and its Vbe moves with
+temperature and current.
+
+Level servo at its end stop in the balanced state
+-------------------------------------------------
+
+At the cold corner the ``ac`` bench read a tail current 7% low and ``stb``
+found no unity-gain crossing for the servo. With the input balanced, both
+predriver outputs sit 0.2 V under their high level, and at 0 C and 2.375 V the
+servo would need a negative level-shift current to reach T = 0.35 V, so it stops
+at zero. This is the state that the plan allows for the servo; under data the
+on-side follower sits at its high level and the servo regulates. The tail check
+in ``ac`` and the loop gain in ``stb`` now use the input held, as under data,
+and read 1.000 and 80 deg at cold. The bandwidth still uses the balanced
+operating point.

@@ -18,11 +18,12 @@ xcap4 casb rail cap_cmim w=44u l=44u
 * emitter bleeds in outstage, the idle switch under the cascode stays below
 * 1.6 V and the cascode below 2.0 V. Sharing the sense resistor keeps the handover
 * from stacking both currents, which would pull casb far below its clamp level.
-xtop rail level gnd rppd w=0.5u l=202u               $ 11 uA at a 3.2 V rail, the only standing current
-xbottom level gnd gnd rppd w=0.5u l=383u
+xtop rail level gnd rppd w=0.5u l=205u               $ 11 uA at a 3.2 V rail, the only standing current
+xbottom level gnd gnd rppd w=0.5u l=380u
 xhold level gnd cap_cmim w=10u l=10u
-xlift clamp nbias level level sg13_hv_pmos w=2u l=1u  $ lets go near nbias = 1.4 V at a 3.2 V rail
+xlift clamp nbias level level sg13_hv_pmos w=12u l=1u $ strong enough to follow a 1 us rail ramp into the 1 pF
 xdrop clamp nbias gnd gnd sg13_hv_nmos w=0.5u l=10u   $ weak, holds the clamp gate at gnd in operation
 xclamp casb clamp source gnd sg13_hv_nmos w=200u l=0.5u ng=20
+xslow clamp gnd cap_cmim w=26u l=26u                  $ 1 pF, so the clamp lets go only after the sink is up
 
 .ends casbias

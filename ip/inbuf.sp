@@ -34,7 +34,7 @@ xwireoutn outn gnd cparasitic c=10f
 * One sink per emitter keeps the degeneration resistor free of DC, so the
 * sink drains stay above 1.0 V at the cold corner.
 xsinkp emitp nbias sinksourcep gnd sg13_hv_nmos w=160u l=0.5u ng=16 $ 3.9 mA at the nbias density
-xsinkresp sinksourcep gnd gnd rsil w=8u l=140u
+xsinkresp sinksourcep gnd gnd rsil w=8u l=143u
 xsinkn emitn nbias sinksourcen gnd sg13_hv_nmos w=160u l=0.5u ng=16
-xsinkresn sinksourcen gnd gnd rsil w=8u l=140u
+xsinkresn sinksourcen gnd gnd rsil w=8u l=143u
 .ends inbuf

@@ -3,7 +3,7 @@
 Rouvane is a 25 Gb/s NRZ driver for a lumped, unterminated electro-absorption
 modulator, built as a hard block in IHP SG13G2. It delivers at least 1.5 Vppd
 into a 60 fF modulator that returns 1 to 3 mA of photocurrent. The output is
-DC-coupled: each of the two 35 ohm load resistors returns to its own load rail
+DC-coupled: each of the two 33 ohm load resistors returns to its own load rail
 (`vlp`, `vln`), so the rail difference sets the modulator's reverse bias in
 either sign. A 6-bit trim sink, steered by the `pol` pin into the anode-side
 cascode emitter, cancels the offset that the mean photocurrent leaves across the
@@ -17,7 +17,7 @@ swing tracks the load resistors over process and temperature.
  inp --+                                                        |        |
        +- pad - inbuf ---- predriver ----------- outstage ---- series coil -- outp --+
  inn --+        44 ohm     pair, followers,      switch pair   series coil -- outn --+ modulator
-                to vtt     level shift           cascodes, 2 x 35 ohm                  60 fF, 1 to 3 mA
+                to vtt     level shift           cascodes, 2 x 33 ohm                  60 fF, 1 to 3 mA
                               ^                  rsil tail     ^         ^
                               | level servo      casbias ------+         +-- trimdac <-- trim[5:0], pol
                               |                                              + keep-alive sinks
