@@ -55,7 +55,7 @@ def main(argv=None):
         return 1
     figure.suptitle(args.title, fontsize=10)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=110)
+    figure.savefig(args.output, dpi=80)
     print(f"wrote {args.output}")
     return 0
 

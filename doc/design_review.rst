@@ -88,7 +88,9 @@ the row says so.
        about 2.7 V.
      - high
      - A clamp in ``casbias``, powered from its own rail, pulls the cascode base
-       down while nbias is absent.
+       down while nbias is absent and lets go slowly once it is up; a 10 kohm
+       bleed on each cascode emitter keeps that node from floating. The margins
+       are thin: 1.97 V on a cascode (fast) and 1.55 V on a switch (slow).
      - ``startup`` runs three supply orders and prints the Vce maxima, judged
        by the project's rows ``startup_vce_cascode`` and ``startup_vce_other``.
    * - R11
@@ -97,7 +99,10 @@ the row says so.
        run used that state.
      - medium
      - ``eye25`` and ``ac`` run at both pol levels and print both figures; the
-       pol pin is divided down against a replica reference.
+       pol pin is divided down against a replica reference. With the cascode
+       emitter at its lowest (0.88 V, slow and cold) the selected device still
+       leaves saturation and adds about 1.1 pF, and both polarities still meet
+       every row.
      - ``eye25`` and ``ac``, both polarities, every corner.
    * - R12
      - The output pads were left out of the output node budget and the benches.
