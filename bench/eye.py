@@ -35,7 +35,8 @@ def measure(time, value, bits, rate_gbps, start_s):
         at = start_s + (np.arange(count) + 0.5) * period + delay * step
         return np.interp(at, time, value)
 
-    correlation = np.array([np.dot(samples(delay), sign) for delay in delays])
+    offset = np.mean(value[time >= start_s])
+    correlation = np.array([np.dot(samples(delay) - offset, sign) for delay in delays])
     aligned = int(delays[np.argmax(correlation)])
 
     def inner(delay):

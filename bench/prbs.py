@@ -29,7 +29,7 @@ def pattern(periods=2, seed=SEED):
 def corners(bits, rate_gbps, hold_ns=HOLD_NS, edge_ps=EDGE_PS):
     """Times (s) and levels (+1/-1) of a PWL: held high, held low, then the bits."""
     period, edge = 1e-9 / rate_gbps, edge_ps * 1e-12
-    levels = [1] * 1 + [-1] + [1 if bit else -1 for bit in bits]
+    levels = [1, -1] + [1 if bit else -1 for bit in bits]
     starts = [0.0, hold_ns * 1e-9] + [2 * hold_ns * 1e-9 + k * period for k in range(len(bits))]
     times, values = [0.0], [1.0]
     for start, level, previous in zip(starts[1:], levels[1:], levels[:-1]):
