@@ -14,7 +14,7 @@ xcap4 casb rail cap_cmim w=44u l=44u
 
 * Power-up clamp
 * While nbias is low, the clamp follower drives the sink's own sense resistor
-* from 0.65 of the rail and pulls casb to about 2.05 V at a 3.2 V rail. With the
+* from 0.65 of the rail and pulls casb to 1.95 to 2.0 V at a 3.1 to 3.2 V rail. With the
 * emitter bleeds in outstage, the idle switch under the cascode stays below
 * 1.6 V and the cascode below 2.0 V. Sharing the sense resistor keeps the handover
 * from stacking both currents, which would pull casb far below its clamp level.
