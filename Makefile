@@ -2,8 +2,10 @@
 CONFIG := signoff/rouvane.toml
 PYTHON := python3
 BUILD := build/signoff/rouvane
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUTS := outstage predriver inbuf
 
-.PHONY: eye check test signoff pending stimulus times clean
+.PHONY: eye check test layout pictures signoff pending stimulus times clean
 
 # The main job: the 25 Gb/s eye at the typical corner, with its plot
 eye:
@@ -11,12 +13,23 @@ eye:
 	$(PYTHON) bench/plot_eye.py --rate 25 build/eye/spec/eye25 doc/eye25_tt.png
 
 # The tests: the measurement code, then the whole sign-off of every configuration
-check: test signoff times pending
+check: test layout signoff times pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn core, from the klayout.db scripts
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+# Pictures of the drawn blocks for the documents
+pictures: layout
+	for block in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$block.gds doc/layout_$$block.png; done
+
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \

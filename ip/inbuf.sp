@@ -1,10 +1,6 @@
 * Matched input buffer
 .subckt inbuf inp inn outp outn vcc gnd nbias
 
-* Pad route
-xwireinp inp gnd cparasitic c=15f
-xwireinn inn gnd cparasitic c=15f
-
 * Termination
 * We set each leg to 44 ohm (47 at slow) rather than 50. With about 130 fF of
 * pad and route on each input this gives the best return loss at 12.5 GHz.
@@ -27,8 +23,6 @@ xdegcap emitp emitn cap_cmim w=20u l=20u $ 600 fF, 1 dB of peaking at slow
 * Loads
 xloadp vcc outp gnd rsil w=3u l=30u $ 73 ohm, 0.28 V drop at the sink current
 xloadn vcc outn gnd rsil w=3u l=30u
-xwireoutp outp gnd cparasitic c=10f
-xwireoutn outn gnd cparasitic c=10f
 
 * Tail sinks
 * One sink per emitter keeps the degeneration resistor free of DC, so the

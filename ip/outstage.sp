@@ -21,11 +21,4 @@ xtail tail gnd gnd rsil w=40u l=68.2u             $ RL/2.714, wide for 36 mA at 
 * loads, 32.75 ohm plus 0.25 ohm of shunt coil makes RL = 33 ohm, I x RL = 0.95 V
 xloadp loadp corep gnd rsil w=16u l=73.6u        $ 16 um holds about 47 contacts for the 15 mA mean
 xloadn loadn coren gnd rsil w=16u l=73.6u
-
-* estimated wiring
-xwcorep corep gnd cparasitic c=15f
-xwcoren coren gnd cparasitic c=15f
-xwcasp casp gnd cparasitic c=8f
-xwcasn casn gnd cparasitic c=8f
-xwtail tail gnd cparasitic c=10f
 .ends outstage

@@ -26,12 +26,4 @@ xlevelp outp servo levelpsrc gnd sg13_hv_nmos w=120u l=0.5u ng=12
 xlevelpr levelpsrc gnd gnd rsil w=6u l=143u
 xlevelm outn servo levelmsrc gnd sg13_hv_nmos w=120u l=0.5u ng=12
 xlevelmr levelmsrc gnd gnd rsil w=6u l=143u
-
-* estimated wiring
-xwcolp colp gnd cparasitic c=5f
-xwcolm colm gnd cparasitic c=5f
-xwfolp folp gnd cparasitic c=10f
-xwfolm folm gnd cparasitic c=10f
-xwoutp outp gnd cparasitic c=15f
-xwoutn outn gnd cparasitic c=15f
 .ends predriver
