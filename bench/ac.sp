@@ -28,18 +28,19 @@ foreach polarity 0 1
   let relative = gain/gain_low
   meas ac bw_hz when relative=0.70711 fall=1
   let bw_ghz = bw_hz/1e9
-  print bw_ghz
+  meas ac gain_peak max gain
+  let peaking_db = 20*log10(gain_peak/gain_low)
+  print bw_ghz peaking_db
 
-  * tail against 0.7 vref over rsil, with the input held as under data
+  * tail node against 0.7 vref, with the input held as under data
+  * The tail is one rsil, so its current over 0.7 vref over that rsil is this voltage ratio.
   alterparam held=1
   reset
   op
   let tail_v = v(xdut.tail)
-  let tail_ohm = @n.xdut.xoutstage.xtail.nr1[r_dc]
-  let tail_ma = 1000*tail_v/tail_ohm
-  let tail_target_ma = 1000*0.7*v(vref)/tail_ohm
-  let tail_ratio = tail_ma/tail_target_ma
-  print tail_v tail_ma tail_target_ma tail_ratio
+  let tail_ma = 1000*(@q.xdut.xoutstage.xswp.qnpn13g2[ic] + @q.xdut.xoutstage.xswp.qnpn13g2[ib] + @q.xdut.xoutstage.xswn.qnpn13g2[ic] + @q.xdut.xoutstage.xswn.qnpn13g2[ib])
+  let tail_ratio = tail_v/(0.7*v(vref))
+  print tail_v tail_ma tail_ratio
 
   * cascode bias DC output resistance
   alter @vsourcep[acmag] = 0

@@ -8,9 +8,10 @@ Rouvane eye at 25 Gb/s, PRBS7, both polarities
 
 xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane
 
-* 200 mVppd into the matched input, common mode vdd - 0.4 V
-bsourcep sourcep 0 v = vdd - 0.4 + 0.1*v(data)
-bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)
+* 200 mVppd into the matched input, common mode vdd - 0.4 V, or held at +1 or -1
+.param held=0
+bsourcep sourcep 0 v = vdd - 0.4 + 0.1*(held == 0 ? v(data) : held)
+bsourcen sourcen 0 v = vdd - 0.4 - 0.1*(held == 0 ? v(data) : held)
 
 .save v(outp) v(outn)
 
@@ -20,6 +21,21 @@ set wr_vecnames
 set wr_singlescale
 foreach polarity 0 1
   alterparam polarity=$polarity
+
+  * bias at rest, each level from its own operating point as in the bias bench
+  alterparam held=1
+  reset
+  tran 10p 0.5n 0 10p
+  let vdiff = v(outp) - v(outn)
+  wrdata eye25_high_pol$polarity vdiff
+  alterparam held=-1
+  reset
+  tran 10p 0.5n 0 10p
+  let vdiff = v(outp) - v(outn)
+  wrdata eye25_low_pol$polarity vdiff
+
+  * data
+  alterparam held=0
   reset
   tran 0.5p 17.2n 0 0.5p
   let vdiff = v(outp) - v(outn)

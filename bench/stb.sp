@@ -9,13 +9,17 @@ vsourcen sourcen 0 {vdd - 0.5}
 
 * The top level of ip/rouvane.sp, gnd on 0, with each amplifier's feedback input on a net
 * of its own. A 1 GH coil closes each loop at DC and a 1 F cap injects the test signal there.
-xinbuf inp inn bufp bufn vcc 0 nbias inbuf
+xinputp inp inputp 0 coil l=250p
+xinputn inn inputn 0 coil l=250p
+xroutep inp 0 cparasitic c=15f
+xrouten inn 0 cparasitic c=15f
+xinbuf inputp inputn bufp bufn vcc 0 nbias inbuf
 xpredriver bufp bufn basep basen vcc 0 nbias servo predriver
 xoutstage corep coren loadp loadn basep basen casbp casbn casp casn tail 0 outstage
 xshuntp vlp loadp 0 coil l=20p
 xshuntn vln loadn 0 coil l=20p
-xseriesp corep outp 0 coil l=450p
-xseriesn coren outn 0 coil l=450p
+xseriesp corep outp 0 coil l=350p
+xseriesn coren outn 0 coil l=350p
 xcasbiasp vlp casbp nbias 0 casbias
 xcasbiasn vln casbn nbias 0 casbias
 xtrimdac casp casn pol t5 t4 t3 t2 t1 t0 tbias trimsense trimref nbias vref vcc 0 trimdac

@@ -14,13 +14,17 @@ xcap4 casb rail cap_cmim w=44u l=44u
 
 * Power-up clamp
 * While nbias is low, the clamp follower drives the sink's own sense resistor
-* from 0.65 of the rail and pulls casb to 1.95 to 2.0 V at a 3.1 to 3.2 V rail. With the
-* emitter bleeds in outstage, the idle switch under the cascode stays below
-* 1.6 V and the cascode below 2.0 V. Sharing the sense resistor keeps the handover
+* from 0.61 of the rail and pulls casb to about 2.07 V at a 3.1 to 3.2 V rail, so
+* the cascode emitter sits at 1.3 V (cold) to 1.4 V (hot). With the emitter
+* bleeds in outstage, the idle switch under the cascode then stays below 1.5 V
+* and the cascode below 1.9 V. Sharing the sense resistor keeps the handover
 * from stacking both currents, which would pull casb far below its clamp level.
-xtop rail level gnd rppd w=0.5u l=205u               $ 11 uA at a 3.2 V rail, the only standing current
-xbottom level gnd gnd rppd w=0.5u l=380u
+* The level divider carries only 12 uA and cannot charge the 1 pF clamp gate
+* during a rail ramp, so the speed-up MIM makes level follow the rail.
+xtop rail level gnd rppd w=0.5u l=205u               $ 12 uA at a 3.2 V rail, the only standing current
+xbottom level gnd gnd rppd w=0.5u l=325u             $ level at 0.61 of the rail
 xhold level gnd cap_cmim w=10u l=10u
+xspeedup rail level cap_cmim w=40u l=40u             $ 2.4 pF, so level follows a 1 us rail ramp
 xlift clamp nbias level level sg13_hv_pmos w=12u l=1u $ strong enough to follow a 1 us rail ramp into the 1 pF
 xdrop clamp nbias gnd gnd sg13_hv_nmos w=0.5u l=10u   $ weak, holds the clamp gate at gnd in operation
 xclamp casb clamp source gnd sg13_hv_nmos w=200u l=0.5u ng=20
