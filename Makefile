@@ -5,7 +5,7 @@ BUILD := build/signoff/rouvane
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUTS := outstage predriver inbuf
 
-.PHONY: eye check test layout pictures signoff pending stimulus times clean
+.PHONY: eye check test layout pictures signoff pending stimulus times crossings clean
 
 # The main job: the 25 Gb/s eye at the typical corner, with its plot
 eye:
@@ -36,10 +36,25 @@ signoff: layout
 	done
 
 times:
-	$(PYTHON) bench/times.py $(BUILD)
+	$(PYTHON) bench/times.py $(BUILD) $(LAYOUTS:%=build/signoff/%)
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Crossed corners, outside the sign-off (make -j8 crossings)
+CROSSING_CONFIG := signoff/crossings/rouvane.toml
+PROCESS_CROSSINGS := cold fast_hot_low slow_devices_fast_passives fast_devices_slow_passives
+RAIL_CROSSINGS := rails_high rails_low
+BLOCK_BENCHES := outstage_ac predriver_ac inbuf_s11 ac s11 stb trim ends eye25
+CROSSING_RUNS := $(foreach corner,$(PROCESS_CROSSINGS) $(RAIL_CROSSINGS),$(foreach bench,$(BLOCK_BENCHES),build/crossings/$(bench)@$(corner).log)) \
+  $(foreach corner,$(PROCESS_CROSSINGS),build/crossings/startup@$(corner).log)
+
+crossings: $(CROSSING_RUNS)
+	@grep -h "^row " $^ | sort
+
+build/crossings/%.log: | layout
+	@mkdir -p build/crossings
+	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1 || (tail -n 5 $@; exit 1)
 
 # Generated bench inputs, committed with their generators
 stimulus:

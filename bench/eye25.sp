@@ -37,7 +37,7 @@ foreach polarity 0 1
   * data
   alterparam held=0
   reset
-  tran 0.5p 17.2n 0 0.5p
+  tran 1p 17.2n 0 1p
   let vdiff = v(outp) - v(outn)
   wrdata eye25_pol$polarity all
 end

@@ -62,5 +62,6 @@ let relative = gain/gain_low
 meas ac bw_hz when relative=0.70711 fall=1
 let bw_ghz = bw_hz/1e9
 print gain_low bw_ghz
+rusage time
 .endc
 .end

@@ -21,7 +21,7 @@ foreach photo 1 0
   alterparam polarity=1
   alterparam photo=$photo
   reset
-  tran 0.5p 17.2n 0 0.5p
+  tran 1p 11.6n 0 1p
   let vdiff = v(outp) - v(outn)
   wrdata photo$photo vdiff
 end

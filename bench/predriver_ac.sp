@@ -47,5 +47,6 @@ meas ac peak max relative
 let bw_ghz = bw_hz/1e9
 let peak_db = 20*log10(peak)
 print bw_ghz peak_db
+rusage time
 .endc
 .end

@@ -1,9 +1,11 @@
-"""Analysis time of every bench run of a sign-off, from the rusage lines that the decks print."""
+"""CPU time of every bench run and layout step of one or more sign-off runs."""
+import json
 import re
 import sys
 from pathlib import Path
 
 LINE = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+LAYOUT_STEPS = ("drc", "lvs", "pex")
 
 
 def bench_times(folder):
@@ -22,17 +24,32 @@ def bench_times(folder):
     return found
 
 
-def main(argv=None):
-    folder = (argv or sys.argv[1:] or ["build/signoff/rouvane"])[0]
+def layout_times(folder):
+    """{'CONFIG STEP': (1, seconds)} of the DRC, LVS and extraction that report.json records."""
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise ValueError(f"{report}: no such report")
     try:
-        found = bench_times(folder)
+        checks = json.loads(report.read_text())["checks"]
+        return {f"{Path(folder).name} {step}": (1, float(checks[step]["seconds"])) for step in LAYOUT_STEPS if step in checks}
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"{report}: unreadable ({error})") from None
+
+
+def main(argv=None):
+    folders = argv or sys.argv[1:] or ["build/signoff/rouvane"]
+    found = {}
+    try:
+        for folder in folders:
+            found.update(bench_times(folder))
+            found.update(layout_times(folder))
     except ValueError as error:
         print(f"times: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':<10} {'runs':>5} {'CPU minutes':>12}")
-    for bench, (runs, seconds) in sorted(found.items()):
-        print(f"{bench:<10} {runs:>5} {seconds / 60:>12.1f}")
-    print(f"{'all':<10} {sum(r for r, _ in found.values()):>5} {sum(s for _, s in found.values()) / 60:>12.1f}")
+    print(f"{'step':<16} {'runs':>5} {'CPU minutes':>12}")
+    for step, (runs, seconds) in sorted(found.items()):
+        print(f"{step:<16} {runs:>5} {seconds / 60:>12.1f}")
+    print(f"{'all':<16} {sum(r for r, _ in found.values()):>5} {sum(s for _, s in found.values()) / 60:>12.1f}")
     return 0
 
 

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 import times
@@ -20,3 +22,32 @@ def test_a_run_without_its_time_fails(tmp_path):
     with pytest.raises(ValueError):
         times.bench_times(tmp_path)
     assert times.main([str(tmp_path / "absent")]) == 1
+
+
+def report(folder, checks):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({"checks": checks}))
+
+
+def test_layout_steps_come_from_the_report(tmp_path):
+    folder = tmp_path / "outstage"
+    report(folder, {"lock": {"seconds": 0.1}, "drc": {"seconds": 16.0}, "lvs": {"seconds": 1.5}, "pex": {"seconds": 0.9}})
+    found = times.layout_times(folder)
+    assert found == {"outstage drc": (1, 16.0), "outstage lvs": (1, 1.5), "outstage pex": (1, 0.9)}
+
+
+def test_a_folder_without_layout_steps_gives_none(tmp_path):
+    report(tmp_path / "rouvane", {"lock": {"seconds": 0.1}, "spec": {"seconds": 900.0}})
+    assert times.layout_times(tmp_path / "rouvane") == {}
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    with pytest.raises(ValueError):
+        times.layout_times(tmp_path / "absent")
+    report(tmp_path / "garbled", {"drc": {"time": 3}})
+    with pytest.raises(ValueError):
+        times.layout_times(tmp_path / "garbled")
+    (tmp_path / "broken").mkdir()
+    (tmp_path / "broken" / "report.json").write_text("{not json")
+    with pytest.raises(ValueError):
+        times.layout_times(tmp_path / "broken")
