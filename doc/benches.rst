@@ -40,16 +40,19 @@ Benches and figures
      - Figures
    * - ``eye25``
      - Input held high and then low for 3 ns each, then two PRBS7 periods at
-       25 Gb/s, trim code 40, once with pol = 0 and once with pol = vcc.
+       25 Gb/s, trim code 40, once with pol = 0 and once with pol = vcc. Before
+       each pattern run, two short runs hold the input high and low from their
+       own operating points.
      - ``bit_errors``, ``swing_vppd``, ``eye_ratio``, ``vce_cascode_max``,
-       ``vce_other_max``, each printed for both polarities
+       ``vce_other_max``, ``held_midpoint_v``, ``data_midpoint_v``,
+       ``bias_shift_mv``, each printed for both polarities
    * - ``eye32``
-     - The same at 32 Gb/s, pol = 0.
+     - The same holds, then one PRBS7 period at 32 Gb/s (132 bits), pol = 0.
      - ``eye_ratio``
    * - ``ac``
      - Balanced operating point, 0.1 to 60 GHz, both polarities; a 1 kHz test
        current into each cascode base.
-     - ``bw_ghz``, ``tail_v``, ``tail_ma``, ``tail_target_ma``,
+     - ``bw_ghz``, ``peaking_db``, ``tail_v``, ``tail_ma``, ``tail_ratio``,
        ``casbias_p_ohm``, ``casbias_n_ohm``
    * - ``s11``
      - Pads, termination and the biased driver, 50 MHz to 12.5 GHz.
@@ -59,7 +62,8 @@ Benches and figures
        corner, for +-0.3, +-0.4 and +-0.5 V.
      - ``error_mv``, ``trim_code``, ``dac_node_v``
    * - ``photo``
-     - 25 Gb/s PRBS7 with pol = vcc, with and without the photocurrent.
+     - The same holds, then one PRBS7 period at 25 Gb/s (132 bits), pol =
+       vcc, with and without the photocurrent.
      - ``swing_loss_pct``
    * - ``power``
      - 25 Gb/s PRBS7, power of every source over one whole pattern period.
@@ -73,6 +77,63 @@ Benches and figures
        5 us ahead of vcc and vref, then the reverse.
      - ``settle_us`` (first order), ``vce_cascode_max`` and
        ``vce_other_max`` (every order)
+   * - ``trim``
+     - A DC sweep of the trim code from 0 to 63 with the input held so that
+       the trimmed side conducts, both polarities, four mismatch samples at
+       typical.
+     - ``trim_lsb_ua``, ``trim_step_min``, ``trim_step_max``
+   * - ``ends``
+     - Both load rails at 3.2 V, trim codes 0 and 63 in both polarities, each
+       with the input held high and then low from its own operating point.
+     - ``vce_cascode_max``, ``vce_other_max``
+
+Drawn blocks
+------------
+
+The output stage, the predriver and the input buffer are drawn by the scripts
+in ``layout/`` (``make layout`` writes their GDS under ``build/gds``). Every
+bench of ``signoff/rouvane.toml`` simulates their extracted netlists, with
+capacitance only, while ``casbias``, ``trimdac``, ``bias``, ``biasamp`` and the
+coil models stay schematic. Each drawn block also has a configuration of its
+own, which runs the kit's DRC, LVS and extraction and one bench on the block
+alone, loaded by its next stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Bench
+     - Row
+   * - ``signoff/outstage.toml``
+     - ``outstage_ac``: switch bases driven through 50 ohm, a bench servo
+       holding the tail node at 0.35 V, cascode bases 0.75 V under their
+       rails, 0.4 mA keep-alive sinks, and the coils, pads and modulator of the
+       top level.
+     - ``bandwidth``, switch bases to the modulator, at least 21.6 GHz
+   * - ``signoff/predriver.toml``
+     - ``predriver_ac``: driven through the input buffer's rsil loads, loaded by
+       the output stage with its cascodes on bench rails.
+     - ``predriver_bandwidth``, at least 17.8 GHz
+   * - ``signoff/inbuf.toml``
+     - ``inbuf_s11``: 50 ohm a side, the pad models and 15 fF of pad route on
+       each input, the predriver as its load, and no input coil.
+     - ``inbuf_return_loss``, at least 10 dB
+
+``signoff/outstage.toml`` also plants a fault from ``tests/faults/``: a copy of
+the output stage's layout script without one via stack between a switch
+collector and its cascode emitter, which LVS must reject.
+
+The output stage's limit is its own bandwidth scaled by 18 / 19.9, the ratio of
+the driver's limit to the driver's extracted bandwidth at slow, so a stage that
+loses more than that share would take the driver under 18 GHz. The predriver's
+limit is what its bench gave at slow with the schematic's wiring estimates, the
+state in which the driver met its rows.
+
+The benches that carry the PRBS pattern (``eye25``, ``eye32``, ``photo`` and
+``power``) limit the time step to 1 ps. The extraction splits each hv NMOS into
+one device a finger, which made these runs about three times slower, and against
+0.5 ps the 1 ps limit moved the eye ratio at typical by 0.003 and halved the
+time.
 
 Definitions
 -----------
@@ -82,8 +143,8 @@ record by the delay of greatest correlation, then looks within half a bit of
 that delay for the phase with the largest inner eye height, which is the eye
 centre. The swing is the mean one level less the mean zero level there, the eye
 ratio is the inner height over the swing, and a bit is in error when it lies on
-the wrong side of the threshold halfway between the two mean levels. Every bit of
-both pattern periods counts.
+the wrong side of the threshold halfway between the two mean levels. Every bit that the
+record holds counts, 254 in ``eye25`` and 132 in ``eye32`` and ``photo``.
 
 ``stress.py`` walks the netlist from ``rouvane`` down to every npn13G2 and reads
 the collector-emitter voltage that ``vce.inc`` records for each over the whole
@@ -93,7 +154,12 @@ generated (``make stimulus``) and a test checks that they match their
 generators.
 
 The bandwidth is the first frequency at which the gain from the source to the
-modulator pins falls 3 dB under its 100 MHz value. The return loss is the least
+modulator pins falls 3 dB under its 100 MHz value, and the peaking is the
+largest gain over that same 100 MHz value, in dB. The tail check reads the tail
+node against 0.7 vref. The tail is one rsil, so this ratio is also the tail
+current over 0.7 vref across that rsil, and it does not need the resistor's
+name, which the extraction does not keep. The tail current itself is the sum of
+the two switches' emitter currents. The return loss is the least
 value of -20 log10 abs(Sdd11) from 50 MHz to 12.5 GHz, with Sdd11 taken from the
 differential voltage at the pins behind the 100 ohm source.
 
@@ -105,6 +171,21 @@ constant. ``bias.py`` runs the typical corner at codes 32 and 48, interpolates
 the code that meets each target, checks it at typical and then runs it at the
 row's corner with the same mismatch seed. The error is the worst
 abs(bias - target) over the six targets.
+
+The bias under data comes from ``midpoint.py``. The held midpoint is the mean
+of V(outp) - V(outn) from 0.3 to 0.5 ns in the two held runs, the same levels
+that the ``bias`` bench reads. The midpoint under data is the time mean over the
+last whole PRBS7 period, less the share of its one extra one, which would
+otherwise add (64 - 63)/127 of half the swing. ``bias_shift_mv`` is the
+difference between the two. We do not take the held levels from the 3 ns holds
+at the start of the pattern run, because the level after the handover is still
+moving with the switches' self-heating there.
+
+The trim steps are read from the drain current of the selected steering device
+at each code, in one DC sweep, so each code starts from the last one's
+solution. The step figures are the smallest and largest difference between
+neighbouring codes over the mean step. Only the typical corner is run, because
+the trim search runs there and every other corner reuses its code.
 
 The swing loss is 100 x (1 - swing with photocurrent / swing without). The start-up
 time is the last moment at which any of the supply currents, the tail node, the

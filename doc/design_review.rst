@@ -40,15 +40,16 @@ the row says so.
      - high
      - Loads sized for their mean current, a capacitance budget at slow and
        shunt-series peaking. RL is 33 ohm.
-     - ``ac.bw_ghz`` at slow on the schematic now. The run on the extracted
-       output stage comes with its layout, which is not drawn yet.
+     - ``ac.bw_ghz`` at slow with the output stage, predriver and input
+       buffer extracted; the output stage's own row in
+       ``signoff/outstage.toml``.
    * - R4
      - The return-loss row is judged on the extracted layout, but the input
        buffer was not to be drawn.
      - high
      - The input buffer is drawn too, and ``s11`` runs on its extraction.
-     - ``s11.return_loss_db`` at every corner on the schematic now. The
-       extracted run comes with the ``inbuf`` layout, which is not drawn yet.
+     - ``s11.return_loss_db`` at every corner with the input buffer
+       extracted; the buffer's own row in ``signoff/inbuf.toml``.
    * - R5
      - At slow, I x RL = 0.9 V less the photocurrent and ISI left 1.55 Vppd,
        3% over the limit.
@@ -89,8 +90,9 @@ the row says so.
      - high
      - A clamp in ``casbias``, powered from its own rail, pulls the cascode base
        down while nbias is absent and lets go slowly once it is up; a 10 kohm
-       bleed on each cascode emitter keeps that node from floating. The margins
-       are thin: 1.97 V on a cascode (fast) and 1.55 V on a switch (slow).
+       bleed on each cascode emitter keeps that node from floating. The first
+       margins were thin (1.97 V on a cascode, 1.55 V on a switch); R16 widens
+       them.
      - ``startup`` runs three supply orders and prints the Vce maxima, judged
        by the project's rows ``startup_vce_cascode`` and ``startup_vce_other``.
    * - R11
@@ -112,3 +114,83 @@ the row says so.
        coils are tuned with them.
      - ``ac``, ``eye25``, ``eye32``, ``photo``, ``power``, ``s11`` and
        ``startup``.
+   * - R13
+     - The planned fault "a load resistor at half its width" doubles RL and
+       raises the swing, so it can fail no minimum row; and once the output
+       stage is drawn, a patch to its schematic changes only LVS, which does not
+       compare resistor bodies.
+     - medium
+     - The fault draws the output loads at twice their width in a copy of
+       ``layout/outstage.py``, so RL and the swing halve. Its pending entry is
+       ``fault-load-double-width``; it comes with the model, because a second
+       entry must fail a row on the model's swing.
+     - The two ``[[fault]]`` entries on that patch, not built yet.
+   * - R14
+     - At fast, lone bits overshot by a quarter of the swing and rang back into
+       the eye (0.756), while slow showed none and had only 5% over the 18 GHz
+       bandwidth limit. The coils were tuned at slow.
+     - high
+     - Series coils of 350 pH (from 450 pH) and a 250 pH coil at each input.
+       The fast eye is now 0.839 and the slow bandwidth 19.9 to 20.1 GHz, with
+       the three drawn blocks extracted. We did not reach 20 GHz in both
+       polarities; the predriver and input buffer set the slow corner, and
+       speeding them up loaded the buffer more than it gained.
+     - ``eye25.eye_ratio`` at every corner, ``ac.bw_ghz`` at slow, and the
+       project row ``peaking`` on ``ac.peaking_db`` (at most 3.5 dB; 3.18 dB
+       at fast).
+   * - R15
+     - Return loss had 0.98 dB over its limit at slow on the schematic, and
+       the drawn buffer's pad route moved to the top level.
+     - medium
+     - A 250 pH coil (Q = 10 at 20 GHz) between each pad and the buffer, in
+       ``ip/rouvane.sp``, outside the drawn core.
+     - ``s11.return_loss_db``, 18.7 dB at worst (cold), and
+       ``inbuf_s11.return_loss_db`` on the buffer alone.
+   * - R16
+     - Start-up stress margins were 28 mV on a cascode (1.972 V at fast) and
+       53 mV on a switch (1.547 V at slow), with the load rails first.
+     - medium
+     - A speed-up MIM in ``casbias`` so that the clamp level follows the rail
+       ramp, and the level at 0.61 of the rail (from 0.65). The worst are now
+       1.858 V on a cascode (fast) and 1.419 V on a switch (slow).
+     - ``startup_vce_cascode`` and ``startup_vce_other``, three supply orders.
+   * - R17
+     - No run held trim codes 0 and 63 in both polarities at the 3.2 V rail.
+     - medium
+     - The ``ends`` bench: both load rails at 3.2 V, codes 0 and 63, both
+       polarities, input held high and low. Worst 1.576 V on a cascode (cold)
+       and 1.385 V on a switch (slow).
+     - Project rows ``ends_vce_cascode`` and ``ends_vce_other``.
+   * - R18
+     - Nothing showed that the trim code is monotonic under mismatch, which the
+       one-trim search relies on.
+     - medium
+     - The ``trim`` bench sweeps all 64 codes, loaded by the real cascode
+       emitters, with four fixed-seed samples at typical. The steps lie between
+       0.938 and 1.048 of the mean step.
+     - Project rows ``trim_step_min`` (at least 0.5) and ``trim_step_max``
+       (at most 1.5).
+   * - R19
+     - The ``bias`` row reads static levels, but the modulator's bias is the
+       mean under data, which the eye records put up to 12 mV away.
+     - medium
+     - ``eye25`` prints the held midpoint, each level from its own operating
+       point, and the midpoint under data. The difference is at most 16.2 mV
+       (fast, pol = vcc). With the worst static error of 21.8 mV the bias stays
+       inside 50 mV under data.
+     - Project row ``bias_under_data`` (at most 20 mV).
+
+Matching
+--------
+
+Mismatch bears on the bias row, through the trim units, the trim and
+reference amplifiers' offsets, the steering pair and the two loads, and on the
+trim steps. Those rows run with fixed-seed mismatch samples: ``bias`` with four
+samples at every corner, and ``trim_step_min`` and ``trim_step_max`` with four
+at typical, where the trim search runs. Every other row runs the nominal
+devices. The drawn blocks keep matched devices as separate instances mirrored
+about one centre line (switching pair, cascodes, loads, bleeds, the predriver's
+pair, loads, followers and sinks, the buffer's termination legs, pair, loads
+and sinks), so each draws its own mismatch in the schematic and sees the same
+surroundings in the layout.
+

@@ -108,3 +108,73 @@ on-side follower sits at its high level and the servo regulates. The tail check
 in ``ac`` and the loop gain in ``stb`` now use the input held, as under data,
 and read 1.000 and 80 deg at cold. The bandwidth still uses the balanced
 operating point.
+
+Ringing at the fast corner
+--------------------------
+
+The first cut's ``eye25`` run at fast (schematic) had long-run levels of 1.38
+and -0.39 V, with every lone bit overshooting by about a quarter of the swing
+and ringing back into the eye, which set the eye row at 0.756. Slow showed no
+such ringing. The 450 pH series coils and the input buffer's RC degeneration had
+been tuned for bandwidth at slow, where the stages ahead of the output are slow
+enough to damp the output network. At fast the predriver reaches 37 GHz into
+the switch bases against 24 GHz at slow, and the small-signal peaking was
+2.9 dB. Two cheaper cures failed in hand runs of the ``ac`` deck: a smaller
+degeneration MIM took the peaking away at fast but also took slow below
+18.5 GHz, and a predriver pair with more current loaded the input buffer and
+lowered the slow bandwidth from 19.0 to 17.3 GHz. The large-signal ringing
+follows the series coil far more than the small-signal peaking suggests. In hand
+runs of ``eye25`` at fast on the extracted blocks (pol = 0) the eye ratio was
+0.839 with 350 pH, 0.863 with 300 pH, and 0.891 with 250 pH and a 24 um
+degeneration MIM. We now use 350 pH
+series coils and add a 250 pH coil at each input (below), which gave 20.0 GHz
+at slow and 3.1 dB of peaking at fast in a hand ``ac`` run on the extracted
+blocks.
+
+Return loss with the pad route moved out of the buffer
+------------------------------------------------------
+
+Once the input buffer was drawn, its 15 fF pad-route estimate moved to the top
+level, and a hand run of ``s11`` on the extracted buffer with that route read
+10.35 dB at slow, 0.35 dB over the limit. A series coil between each pad and the
+buffer splits the pad's 95 fF from the buffer's own capacitance. With 250 pH
+(Q = 10 at 20 GHz, like the other coils) the same run read 18.7 dB at slow,
+21.1 dB at tt and 24.1 dB at fast.
+
+Start-up stress with the load rails first
+-----------------------------------------
+
+With the load rails up 5 us before vcc, the cascode reached 1.97 V at fast and
+the switch under it 1.55 V at slow, against 1.9 and 1.5 V that we aim for.
+Two things set these. The ``casbias`` clamp holds the cascode base at the rail
+less 1.5 times (0.65 rail - Vgs), so the cascode emitter, one Vbe below it,
+moves with both Vgs and Vbe, about 3.5 mV/K, and at cold it sat at 1.20 V,
+which left the cascode with 1.95 V even at rest. And the level divider carries
+11 uA, which cannot charge the clamp's 1 pF gate capacitor during a 1 us rail
+ramp, so the level lagged the rail by 0.27 V and the cascode base overshot,
+which put the switch at 1.54 V at the end of the ramp at slow. A first try, an
+rppd pull-up from each rail to its cascode emitter, made the switch worse
+(1.67 V), because the emitter still followed the overshooting base. A 2.4 pF
+MIM from the rail to the level node now makes the divider follow the ramp, and
+the level ratio moved from 0.65 to 0.61 to lift the clamped base by about 0.1 V.
+Hand runs of that supply order gave 1.857 V on the cascode and 1.322 V on the
+switch at fast, and 1.618 and 1.409 V at slow.
+
+Tail check after extraction
+---------------------------
+
+The ``ac`` bench read the tail resistor's own value by its instance name, which
+the extracted output stage does not keep, so the run stopped with "no such
+device". The tail is one rsil, so the ratio of its current to 0.7 vref over that
+rsil is just V(tail) over 0.7 vref, which is what the bench now prints. The tail
+current comes from the two switches' emitter currents, whose device names the
+extraction keeps.
+
+Bias under data against levels that had not settled
+----------------------------------------------------
+
+The first reading of the bias under data compared the pattern's mean with the
+levels of the 3 ns holds at the start of the ``eye25`` run, and gave 20 mV at
+fast in both polarities. The held low level was still moving there, from -0.351
+to -0.390 V over 2.5 ns, as each switch's temperature followed the handover. The
+held levels now come from their own operating points, as in the ``bias`` bench.
