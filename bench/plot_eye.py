@@ -28,7 +28,7 @@ def main(argv=None):
     parser.add_argument("output", help="PNG file")
     parser.add_argument("--rate", type=float, default=25)
     parser.add_argument("--records", nargs="+", default=["eye25_pol0", "eye25_pol1"])
-    parser.add_argument("--title", default="Rouvane, 25 Gb/s PRBS7, schematic at tt")
+    parser.add_argument("--title", default="Rouvane, 25 Gb/s PRBS7, tt, drawn core extracted")
     args = parser.parse_args(argv)
     period = 1e-9 / args.rate
     start = 2 * prbs.HOLD_NS * 1e-9

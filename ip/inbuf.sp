@@ -27,8 +27,8 @@ xloadn vcc outn gnd rsil w=3u l=30u
 * Tail sinks
 * One sink per emitter keeps the degeneration resistor free of DC, so the
 * sink drains stay above 1.0 V at the cold corner.
-xsinkp emitp nbias sinksourcep gnd sg13_hv_nmos w=160u l=0.5u ng=16 $ 3.9 mA at the nbias density
+xsinkp emitp nbias sinksourcep gnd sg13_hv_nmos w=160u l=0.5u ng=4 $ 3.9 mA at the nbias density
 xsinkresp sinksourcep gnd gnd rsil w=8u l=143u
-xsinkn emitn nbias sinksourcen gnd sg13_hv_nmos w=160u l=0.5u ng=16
+xsinkn emitn nbias sinksourcen gnd sg13_hv_nmos w=160u l=0.5u ng=4
 xsinkresn sinksourcen gnd gnd rsil w=8u l=143u
 .ends inbuf

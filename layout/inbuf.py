@@ -1,4 +1,5 @@
 # Matched input buffer inbuf, drawn from the kit's PCells
+import math
 import os
 import sys
 
@@ -17,14 +18,17 @@ PAIR = {"Nx": 3}                                # xpairp, xpairn (npn13G2)
 DEGENERATION_RES = {"w": "2u", "l": "7u"}       # xdegres (rsil)
 DEGENERATION_CAP = {"w": "20u", "l": "20u"}     # xdegcap (cmim)
 LOAD = {"w": "3u", "l": "30u"}                  # xloadp, xloadn (rsil)
-SINK = {"w": "160u", "l": "0.5u", "ng": 16}     # xsinkp, xsinkn (nmosHV)
+SINK = {"w": "160u", "l": "0.5u", "ng": 4}      # xsinkp, xsinkn (nmosHV)
 SINK_RES = {"w": "8u", "l": "143u"}             # xsinkresp, xsinkresn (rsil)
 
 # Current density of the kit (process specification, 11 years at 105 C):
 # Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um,
 # 0.4 mA a via on Via1 to Via4. The sinks carry 3.9 mA each.
 SINK_CURRENT = 3.9
+METAL1_DENSITY = 1.0
 METAL_DENSITY = 2.0
+VIA_CURRENT = 0.4
+FINGER_METAL1_WIDTH = 0.16
 
 LAYERS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
@@ -219,39 +223,56 @@ def build(path):
     for side in (1, -1):
         d.via("Metal4", "Metal5", out_x + 0.35, out_y + out_width - 0.31, 2, 2, side)
 
-    # Sinks above and below the pair, drains joined on a comb under them
+    # Sinks above and below the pair, fingers lying along x, drains joined on a comb under them
     fingers = SINK["ng"]
+    finger_length = microns(SINK["w"]) / fingers
+    finger_current = SINK_CURRENT / fingers
     sink_x = 3.0
     sink_y = drain_comb_top + 0.7
-    finger_height = microns(SINK["w"]) / fingers
+    sink_top = sink_y + 0.3 + 0.88 * fingers
     for side in (1, -1):
-        d.device("nmosHV", SINK, sink_x, sink_y, R0, side)
-    sink_right = sink_x + 0.3 + 0.88 * fingers
-    d.both("Metal2", sink_x, drain_comb_bottom, sink_right, drain_comb_top)
-    source_comb_bottom = sink_y + finger_height + 0.9
-    source_comb_top = source_comb_bottom + strap
-    finger_rows = int((finger_height - 0.3) / 0.41)
-    for finger in range(fingers + 1):
-        x = sink_x + 0.15 + 0.88 * finger
-        for side in (1, -1):
-            d.via("Metal1", "Metal2", x, sink_y + finger_height / 2, 1, finger_rows, side)
-        if finger % 2:
-            d.both("Metal2", x - 0.15, drain_comb_top - 0.5, x + 0.15, sink_y + finger_height - 0.3)
-        else:
-            d.both("Metal2", x - 0.15, sink_y + 0.3, x + 0.15, source_comb_bottom + 0.5)
-    d.both("Metal2", 2.0, source_comb_bottom, sink_right, source_comb_top)
+        d.device("nmosHV", SINK, sink_x + finger_length, sink_y, R90, side)
 
-    # Gates joined by a poly bar, out to the nbias rail at the left edge
-    gate_y = sink_y + finger_height + 0.35
-    d.both("GatPoly", sink_x + 0.34, gate_y - 0.25, sink_right - 0.34, gate_y + 0.25)
+    # Drain and source straps across the fingers, alternating along x.
+    # The fingers' own Metal1 is only 0.16 um wide, so we tap each strip often
+    # enough that no piece of it carries more than its 0.16 mA.
+    straps = math.ceil(finger_current / (METAL1_DENSITY * FINGER_METAL1_WIDTH))
+    strap_pitch = (finger_length - 0.6) / straps
+    finger_strap = snap(1.25 * SINK_CURRENT / straps / METAL_DENSITY)
+    via_columns = math.ceil(2 * finger_current / straps / VIA_CURRENT)
+    source_comb_bottom = sink_top + 0.9
+    source_comb_top = source_comb_bottom + strap
+    strips = [sink_y + 0.15 + 0.88 * strip for strip in range(fingers + 1)]
+    drain_top = strips[1::2][-1] + 0.2
+    source_right = sink_x + 0.3 + straps * strap_pitch + finger_strap / 2
+    drain_x = []
+    for tap in range(2 * straps + 1):
+        x = sink_x + 0.3 + tap * strap_pitch / 2
+        for y in strips[tap % 2::2]:
+            for side in (1, -1):
+                d.via("Metal1", "Metal2", x, y, via_columns, 1, side)
+        if tap % 2:
+            d.both("Metal2", x - finger_strap / 2, drain_comb_top - 0.5, x + finger_strap / 2, drain_top)
+            drain_x.append(x)
+        else:
+            d.both("Metal2", x - finger_strap / 2, strips[0] - 0.2, x + finger_strap / 2, source_comb_bottom + 0.5)
+    comb_left, comb_right = drain_x[0] - finger_strap / 2, drain_x[-1] + finger_strap / 2
+    d.both("Metal2", comb_left, drain_comb_bottom, comb_right, drain_comb_top)
+    d.both("Metal2", 2.0, source_comb_bottom, source_right, source_comb_top)
+
+    # Gates joined by a poly bar at the left end, out to the nbias rail at the left edge
+    gate_x = sink_x - 0.35
+    nbias_y = (sink_y + sink_top) / 2
+    d.both("GatPoly", gate_x - 0.25, sink_y + 0.34, gate_x + 0.25, sink_top - 0.34)
     for finger in range(fingers):
         for side in (1, -1):
-            d.via("GatPoly", "Metal1", sink_x + 0.59 + 0.88 * finger, gate_y, 1, 1, side)
-    d.both("Metal1", 0.3, gate_y - 0.08, sink_right - 0.3, gate_y + 0.08)
-    d.both("Metal1", 0.3, gate_y - 0.35, 1.1, gate_y + 0.35)
+            d.via("GatPoly", "Metal1", gate_x, sink_y + 0.59 + 0.88 * finger, 1, 1, side)
+    d.both("Metal1", gate_x - 0.08, sink_y + 0.3, gate_x + 0.08, sink_top - 0.3)
+    d.both("Metal1", 0.3, nbias_y - 0.08, gate_x, nbias_y + 0.08)
+    d.both("Metal1", 0.3, nbias_y - 0.35, 1.1, nbias_y + 0.35)
     for side in (1, -1):
-        d.via("Metal1", "Metal3", 0.7, gate_y, 2, 2, side)
-    d.box("Metal3", 0.3, -gate_y - 0.3, 1.1, gate_y + 0.3)
+        d.via("Metal1", "Metal3", 0.7, nbias_y, 2, 2, side)
+    d.box("Metal3", 0.3, -nbias_y - 0.3, 1.1, nbias_y + 0.3)
 
     # Sink resistors along the top and bottom edges, sink source at the left end and gnd at the right
     sinkres = [d.device("rsil", SINK_RES, 3.83 + microns(SINK_RES["l"]), source_comb_top + 0.8, R90, side)
@@ -332,7 +353,7 @@ def build(path):
     d.label("Metal2", "outp", out_pad_x, -out_y - out_width / 2)
     d.label("Metal2", "vcc", vcc_right - 2.5, vcc_top - 0.5)
     d.label("Metal2", "gnd", gnd_pad.center().x, gnd_pad.center().y)
-    d.label("Metal2", "nbias", 0.7, gate_y)
+    d.label("Metal2", "nbias", 0.7, nbias_y)
 
     d.write(path)
 
