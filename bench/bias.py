@@ -41,8 +41,22 @@ def typical_corner():
     return next(corner for corner in limits["corner"] if corner["name"] == "tt")
 
 
+def supply_levels(header):
+    """vdd and vload as the header sets them."""
+    found = [re.findall(rf"(?m)^\.param {name}=(\S+)\s*$", header) for name in ("vdd", "vload")]
+    if any(len(values) != 1 for values in found):
+        raise SimulationError("the header has no single .param vdd and .param vload")
+    return tuple(float(values[0]) for values in found)
+
+
 def deck(header, netlist, cases):
-    """One ngspice run of several (target, code) cases, each printing its levels."""
+    """One ngspice run of several (target, code) cases, each printing its levels.
+
+    Reloading the circuit costs about 4 s, against well under a second for a case, so the cases
+    set the rails, the trim pins and the data by altering their sources. Only a change of
+    polarity reloads, because the modulator's orientation is a parameter of its subcircuit.
+    """
+    vdd, vload = supply_levels(header)
     lines = [
         "* Rouvane static bias levels",
         header,
@@ -52,30 +66,33 @@ def deck(header, netlist, cases):
         f'.include "{BENCH / "pad.sp"}"',
         f'.include "{BENCH / "fixture.inc"}"',
         "xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane",
-        ".param held=1",
-        "vdata data 0 {held}",
+        "vdata data 0 1",
         "bsourcep sourcep 0 v = vdd - 0.4 + 0.1*v(data)",
         "bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)",
         ".control",
         "set num_threads=1",
     ]
-    for number, (target, code) in enumerate(cases):
+    loaded = None
+    for number, (target, code) in sorted(enumerate(cases), key=lambda case: case[1][0] < 0):
+        polarity = 0 if target > 0 else 1
+        if polarity != loaded:
+            lines += [f"alterparam polarity={polarity}", "reset"]
+            loaded = polarity
         lines += [
-            f"alterparam polarity={0 if target > 0 else 1}",
-            f"alterparam difference={abs(target)}",
-            f"alterparam code={code}",
-            "alterparam held=1",
-            "reset",
-            "tran 10p 0.5n 0 10p",
-            "let vdiff = v(outp) - v(outn)",
-            f"meas tran case{number}_high avg vdiff from=0.3n to=0.5n",
-            f"meas tran case{number}_dac avg v({DAC_NODE}) from=0.3n to=0.5n",
-            "alterparam held=-1",
-            "reset",
-            "tran 10p 0.5n 0 10p",
-            "let vdiff = v(outp) - v(outn)",
-            f"meas tran case{number}_low avg vdiff from=0.3n to=0.5n",
+            f"alter vpol dc = {vdd * polarity:g}",
+            f"alter vlp dc = {vload + abs(target) * (1 - polarity):g}",
+            f"alter vln dc = {vload + abs(target) * polarity:g}",
         ]
+        lines += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(6)]
+        for held, level in ((1, "high"), (-1, "low")):
+            lines += [
+                f"alter vdata dc = {held}",
+                "tran 10p 0.5n 0 10p",
+                "let vdiff = v(outp) - v(outn)",
+                f"meas tran case{number}_{level} avg vdiff from=0.3n to=0.5n",
+            ]
+            if level == "high":
+                lines.append(f"meas tran case{number}_dac avg v({DAC_NODE}) from=0.3n to=0.5n")
     return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
 
 

@@ -167,7 +167,9 @@ The bias is V(cathode) - V(anode) averaged over the one and zero levels. Each
 level comes from its own operating point with the input held, read over a short
 transient. A level read right after a handover carries the other switch's
 self-heating, because the level servo is far slower than the thermal time
-constant. ``bias.py`` runs the typical corner at codes 32 and 48, interpolates
+constant. Within one polarity the cases set the rails, the trim pins and the data by
+altering their sources, so the circuit is loaded once a polarity.
+``bias.py`` runs the typical corner at codes 32 and 48, interpolates
 the code that meets each target, checks it at typical and then runs it at the
 row's corner with the same mismatch seed. The error is the worst
 abs(bias - target) over the six targets.

@@ -178,3 +178,16 @@ levels of the 3 ns holds at the start of the ``eye25`` run, and gave 20 mV at
 fast in both polarities. The held low level was still moving there, from -0.351
 to -0.390 V over 2.5 ns, as each switch's temperature followed the handover. The
 held levels now come from their own operating points, as in the ``bias`` bench.
+
+Bias bench on the wrong rail, and slow with the extracted core
+--------------------------------------------------------------
+
+The ``bias`` command writes its own decks, with the corner's header first and
+``fixture.inc`` after it. The fixture's ``.param vload=2.7`` therefore won over
+the header's 2.6 V, so the slow and cold levels were read at a 2.7 V anode rail.
+With the drawn blocks extracted, each sample also took about 250 s, nearly all
+of it in the 48 reloads of the circuit (about 4 s each) between cases that last
+a fraction of a second. The decks now set the rails, the trim pins and the data
+by altering their sources, with the header's own vdd and vload, and reload only
+when the polarity changes. A sample takes under a minute, and the slow errors
+moved from 19.3 to 21.8 mV to 20.1 to 21.9 mV at the right rail.

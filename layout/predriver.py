@@ -21,9 +21,9 @@ BYPASS = {"w": 36.0, "l": 36.0}                   # xbypassp, xbypassm
 LEVEL = {"w": 120.0, "l": 0.5, "ng": 12}          # xlevelp, xlevelm
 LEVEL_RES = {"w": 6.0, "l": 143.0}                # xlevelpr, xlevelmr
 
-# Metal is sized for 1 mA per um of width on Metal1 to Metal5. That figure is
-# an assumption, as we found no current-density table in the kit's documents
-# that we could read here.
+# Metal is sized for 1 mA per um of width on every level. That is the process
+# specification's Metal1 figure (11 years at 105 C), so Metal2 to Metal5, rated
+# at 2 mA per um, have margin.
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),

@@ -59,3 +59,26 @@ def test_typical_header_keeps_the_seed_and_mismatch():
 def test_a_header_without_a_temperature_fails():
     with pytest.raises(bias.SimulationError):
         bias.typical(HEADER.replace(".temp 85\n", ""), {"temp": 27, "vdd": 2.5})
+
+
+def test_supply_levels_come_from_the_header():
+    assert bias.supply_levels(HEADER) == (2.375, 2.6)
+    with pytest.raises(bias.SimulationError):
+        bias.supply_levels(HEADER.replace(".param vload=2.6\n", ""))
+
+
+def test_deck_reloads_once_a_polarity_and_sets_each_case():
+    text = bias.deck(HEADER, "/cells.spice", [(0.3, 32), (-0.4, 48), (0.5, 1)])
+    lines = text.splitlines()
+    assert lines.count("reset") == 2
+    first, second = lines.index("alterparam polarity=0"), lines.index("alterparam polarity=1")
+    assert first < second
+    positive, negative = "\n".join(lines[first:second]), "\n".join(lines[second:])
+    # cathode rail 0.3 V above the anode's 2.6 V, on outp for pol = 0 and on outn for pol = vcc
+    assert "alter vlp dc = 2.9" in positive and "alter vln dc = 2.6" in positive
+    assert "alter vlp dc = 2.6" in negative and "alter vln dc = 3" in negative
+    # code 48 sets t5 and t4 only, code 1 sets t0 only
+    assert "alter vt5 dc = 2.375" in negative and "alter vt4 dc = 2.375" in negative and "alter vt0 dc = 0" in negative
+    assert "alter vt0 dc = 2.375" in positive and "alter vt5 dc = 0" in positive
+    # each case keeps its own number, whatever the order it runs in
+    assert "case1_high" in negative and "case2_low" in positive and "case0_dac" in positive
