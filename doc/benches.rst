@@ -135,6 +135,130 @@ one device a finger, which made these runs about three times slower, and against
 0.5 ps the 1 ps limit moved the eye ratio at typical by 0.003 and halved the
 time.
 
+Crossed corners
+---------------
+
+The locked corners move process, supply and temperature together. We also ran,
+once and outside the sign-off, the crossings that the specification's ranges
+allow, with ``make -j8 crossings`` on ``signoff/crossings/rouvane.toml``. That
+configuration includes the sign-off configuration, so it judges the same rows,
+and adds the corners below. Slow process at 85 C is the locked slow corner and
+slow process at 0 C the locked cold one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - res, cap
+     - hbt
+     - vcc
+     - temp
+     - Rails
+   * - ``fast_hot_low``
+     - ff
+     - bcs
+     - bcs
+     - 2.375 V
+     - 85 C
+     - 2.6 and 3.1 V
+   * - ``slow_devices_fast_passives``
+     - ss
+     - bcs
+     - wcs
+     - 2.375 V
+     - 85 C
+     - 2.6 and 3.1 V
+   * - ``fast_devices_slow_passives``
+     - ff
+     - wcs
+     - bcs
+     - 2.625 V
+     - 0 C
+     - 2.7 and 3.2 V
+   * - ``rails_high``
+     - tt
+     - typ
+     - typ
+     - 2.5 V
+     - 27 C
+     - 2.9 and 3.2 V
+   * - ``rails_low``
+     - tt
+     - typ
+     - typ
+     - 2.5 V
+     - 27 C
+     - 2.6 and 2.9 V
+
+Each block's short bench ran at every one of these corners and at cold:
+``outstage_ac``, ``predriver_ac`` and ``inbuf_s11`` for the drawn blocks,
+``ac`` and ``stb`` for ``casbias``, ``bias`` and ``biasamp``, ``trim`` and
+``ends`` for ``trimdac``, ``s11`` for the input, and ``eye25`` for the whole
+driver. ``startup`` ran at the four process crossings; it sets its own rails, so
+the two rail crossings do not apply to it. The ``bias`` and ``photo`` benches
+were not run at the crossings.
+
+Nothing failed. Every row of the sign-off configuration held at every
+crossing, 117 row checks in all, and the three block benches stayed above the
+limits of their own configurations. The table gives the closest figure of each
+group over the six corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Closest
+     - Corner
+     - Limit
+   * - eye ratio, 25 Gb/s
+     - 0.872
+     - ``rails_high``
+     - at least 0.70
+   * - swing
+     - 1.743 Vppd
+     - ``slow_devices_fast_passives``
+     - at least 1.5 Vppd
+   * - bandwidth
+     - 23.0 GHz
+     - ``slow_devices_fast_passives``
+     - at least 18 GHz
+   * - return loss
+     - 18.6 dB
+     - ``fast_devices_slow_passives``
+     - at least 10 dB
+   * - start-up, cascode Vce
+     - 1.897 V
+     - ``fast_devices_slow_passives``
+     - at most 2.0 V
+   * - start-up, other Vce
+     - 1.470 V
+     - ``slow_devices_fast_passives``
+     - at most 1.6 V
+   * - bias under data
+     - 16.0 mV
+     - ``slow_devices_fast_passives``
+     - at most 20 mV
+   * - trim steps
+     - 0.828 to 1.170
+     - ``slow_devices_fast_passives``
+     - 0.5 to 1.5
+   * - ``predriver_ac`` bandwidth
+     - 22.0 GHz
+     - ``slow_devices_fast_passives``
+     - at least 17.8 GHz
+   * - ``inbuf_s11`` return loss
+     - 11.0 dB
+     - ``slow_devices_fast_passives``
+     - at least 10 dB
+
+The start-up cascode figure is the narrowest. With fast devices and slow
+passives the cascode reaches 1.897 V with the load rails first, 0.1 V under its
+limit, against 1.858 V at the locked fast corner. We did not trace which of the
+slow passives adds the 39 mV. We keep the
+locked corners as they are and add no row for the crossings, since none
+failed.
+
 Definitions
 -----------
 

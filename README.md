@@ -8,68 +8,95 @@ DC-coupled: each of the two 33 ohm load resistors returns to its own load rail
 either sign. A 6-bit trim sink, steered by the `pol` pin into the anode-side
 cascode emitter, cancels the offset that the mean photocurrent leaves across the
 loads. Every current is a bench reference voltage over a kit resistor, so the
-swing tracks the load resistors over process and temperature.
+swing tracks the load resistors over process and temperature. The input buffer,
+the predriver and the output stage are drawn by klayout.db scripts, and every
+bench simulates their extracted netlists. The peaking coils stay lumped models
+outside the drawn core.
 
 ```
-           vcc 2.5 V                                          vlp      vln   2.6 to 3.2 V
-                                                                |        |
-                                                           shunt coil  shunt coil
- inp --+                                                        |        |
-       +- pad - inbuf ---- predriver ----------- outstage ---- series coil -- outp --+
- inn --+        44 ohm     pair, followers,      switch pair   series coil -- outn --+ modulator
-                to vtt     level shift           cascodes, 2 x 33 ohm                  60 fF, 1 to 3 mA
-                              ^                  rsil tail     ^         ^
-                              | level servo      casbias ------+         +-- trimdac <-- trim[5:0], pol
-                              |                                              + keep-alive sinks
- vref ------------------------ bias, three biasamp loops (rsil and rppd references) --------------
+           vcc 2.5 V                                                 vlp      vln   2.6 to 3.2 V
+                                                                       |        |
+                                                                  shunt coil  shunt coil
+ inp --+                                                               |        |
+       +- pad - coil - inbuf ---- predriver ----------- outstage ---- series coil -- outp --+
+ inn --+              44 ohm     pair, followers,      switch pair   series coil -- outn --+ modulator
+                      to vtt     level shift           cascodes, 2 x 33 ohm                  60 fF, 1 to 3 mA
+                                    ^                  rsil tail     ^         ^
+                                    | level servo      casbias ------+         +-- trimdac <-- trim[5:0], pol
+                                    |                                              + keep-alive sinks
+ vref ------------------------------ bias, three biasamp loops (rsil and rppd references) --------------
 ```
 
 ## Results
 
-All figures below come from one `signoff run signoff/rouvane.toml` of the schematic
-(no layout is drawn yet) at the four corners of the specification, with four
-fixed-seed mismatch samples a corner for the bias row. The worst value over the
-corners, samples and both polarities is given with the corner that sets it. The
-run ended SIGNOFF OPEN, with the model row open.
+All figures below come from one `signoff run signoff/rouvane.toml` at the four
+corners of the specification, with four fixed-seed mismatch samples a corner for
+the bias row and four at typical for the trim steps. In that run the input
+buffer, the predriver and the output stage are their extracted layouts
+(capacitance only), and `casbias`, `trimdac`, `bias`, `biasamp` and the coil
+models are schematic, so the "From" column says "extracted core". signoff itself
+labels these rows schematic, because part of the circuit stays schematic. The
+worst value over the corners, samples and both polarities is given with the
+corner that sets it. The run ended SIGNOFF OPEN, with the model row open.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| `function_tt`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | tt | schematic |
-| `function`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | all four | schematic |
-| `swing`, differential swing | at least 1.5 Vppd | 1.648 Vppd | slow | schematic |
-| `eye`, eye opening over swing | at least 0.70 | 0.756 | fast | schematic |
-| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.555 V | fast | schematic |
-| `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.413 V | tt | schematic |
-| `bandwidth`, input to modulator | at least 18 GHz | 18.95 GHz | slow | schematic |
-| `return_loss`, differential, to 12.5 GHz | at least 10 dB | 10.98 dB | slow | schematic |
-| `bias`, error after one trim at typical | at most 50 mV | 20.5 mV | slow, sample 2 | schematic |
-| `swing_loss`, to the photocurrent | at most 15% | 8.3% | slow | schematic |
-| `power`, all supplies | at most 250 mW | 220.6 mW | tt | schematic |
-| `stability`, bias loops | at least 45 deg | 78.3 deg | fast | schematic |
-| `startup`, settling of every bias current | at most 5 us | 3.49 us | cold | schematic |
+| `function_tt`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | tt | extracted core |
+| `function`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | all four | extracted core |
+| `swing`, differential swing | at least 1.5 Vppd | 1.629 Vppd | slow | extracted core |
+| `eye`, eye opening over swing | at least 0.70 | 0.834 | fast | extracted core |
+| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.550 V | fast | extracted core |
+| `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.407 V | tt | extracted core |
+| `bandwidth`, input to modulator | at least 18 GHz | 19.82 GHz | slow | extracted core |
+| `return_loss`, differential, to 12.5 GHz | at least 10 dB | 18.70 dB | cold | extracted core |
+| `bias`, error after one trim at typical | at most 50 mV | 21.9 mV | slow, sample 1 | extracted core |
+| `swing_loss`, to the photocurrent | at most 15% | 8.3% | slow | extracted core |
+| `power`, all supplies | at most 250 mW | 220.8 mW | tt | extracted core |
+| `stability`, bias loops | at least 45 deg | 78.3 deg | fast | extracted core |
+| `startup`, settling of every bias current | at most 5 us | 3.53 us | cold | extracted core |
 | `model_agreement` | at most 10% | not built | | open |
-| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.961 | cold | schematic |
-| `energy` (stretch) | at most 4 pJ/bit | 8.82 pJ/bit | tt | schematic, missed |
+| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.926 | fast | extracted core |
+| `energy` (stretch) | at most 4 pJ/bit | 8.83 pJ/bit | tt | extracted core, missed |
 
 The project adds rows of its own, from the design review:
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| `startup_vce_cascode`, three supply orders | at most 2.0 V | 1.972 V | fast | schematic |
-| `startup_vce_other`, three supply orders | at most 1.6 V | 1.547 V | slow | schematic |
-| `tail_current`, over 0.7 vref across the tail rsil | 0.98 to 1.02 | 1.000 | all four | schematic |
-| `casbias_resistance`, each side | at most 300 ohm | 290.9 ohm | slow | schematic |
+| `peaking`, small-signal gain over its 100 MHz value | at most 3.5 dB | 3.15 dB | fast | extracted core |
+| `bias_under_data`, midpoint under data less the held midpoint | at most 20 mV | 16.5 mV | fast | extracted core |
+| `ends_vce_cascode`, codes 0 and 63, rails at 3.2 V, input held | at most 2.0 V | 1.576 V | cold | extracted core |
+| `ends_vce_other`, the same states | at most 1.6 V | 1.385 V | slow | extracted core |
+| `startup_vce_cascode`, three supply orders | at most 2.0 V | 1.858 V | fast | extracted core |
+| `startup_vce_other`, three supply orders | at most 1.6 V | 1.419 V | slow | extracted core |
+| `trim_step_min`, smallest DAC step over the mean step | at least 0.5 | 0.938 | tt, sample 3 | extracted core |
+| `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.053 | tt, sample 4 | extracted core |
+| `tail_current`, over 0.7 vref across the tail rsil | 0.98 to 1.02 | 1.000 | all four | extracted core |
+| `casbias_resistance`, each side | at most 300 ohm | 290.9 ohm | slow | extracted core |
 
 The energy row is out of reach for this topology, whose load-rail blocks and
 bias need about twice the 100 mW that 4 pJ/bit allows at 25 Gb/s, and it stays
-printed as unmet. The benches of the
-same run take about 50 CPU minutes in all, most of it in the three PRBS benches
-(`make times`).
+printed as unmet. The slow bandwidth is 19.98 GHz with pol = 0 and 19.82 GHz
+with pol = vcc, short of the 20 GHz that we aimed for before drawing, and the
+design review says why.
 
-![Eye at 25 Gb/s, schematic at tt](doc/eye25_tt.png)
+Each drawn block also passes its own `signoff run` (SIGNOFF PASS): zero DRC
+errors, an LVS match, and one row on its extracted layout at tt, slow and fast.
+The output stage's configuration also catches its planted missing via in LVS.
+
+| Block | Area | Row | Limit | tt | slow | fast |
+|---|---|---|---|---|---|---|
+| `outstage` | 7,890 um2 | bandwidth, switch bases to modulator | at least 21.6 GHz | 26.10 | 23.92 | 26.88 |
+| `predriver` | 34,881 um2 | bandwidth, into the switch bases | at least 17.8 GHz | 24.31 | 18.95 | 29.72 |
+| `inbuf` | 10,477 um2 | return loss without the input coil | at least 10 dB | 11.21 | 10.91 | 11.39 |
+
+![Eye at 25 Gb/s, tt, drawn core extracted](doc/eye25_tt.png)
 
 The plot shows the two `eye25` records of the same run at tt (pol = 0 and
 pol = vcc), folded over two unit intervals.
+
+| Output stage | Predriver | Input buffer |
+|---|---|---|
+| ![outstage](doc/layout_outstage.png) | ![predriver](doc/layout_predriver.png) | ![inbuf](doc/layout_inbuf.png) |
 
 ## Running it
 
@@ -81,9 +108,17 @@ present state is SIGNOFF OPEN, with every open item listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make eye` | the main job: the 25 Gb/s PRBS7 eye at the typical corner, both polarities, and its plot in `doc/eye25_tt.png` |
-| `make check` | the tests: pytest on the measurement code, then `signoff run` on every configuration in `signoff/`, the analysis time of each bench and the open items |
+| `make check` | the tests: pytest on the measurement code, the layouts, then `signoff run` on every configuration in `signoff/`, the CPU time of each bench and layout step, and the open items |
 
-`.ci/run` installs the Python packages and runs `make check`.
+`.ci/run` installs the Python packages and runs `make check`. A few more targets
+serve the design work and are not part of the tests.
+
+| Command | What it does |
+|---|---|
+| `make layout` | the GDS of the three drawn blocks, under `build/gds` |
+| `make pictures` | the layout plots in `doc/` |
+| `make -j8 crossings` | each block's short bench, `eye25` and `startup` at the crossed corners of `signoff/crossings/rouvane.toml` |
+| `make times` | the CPU time of each bench and layout step of the last sign-off run |
 
 ## Pins
 
@@ -102,10 +137,11 @@ present state is SIGNOFF OPEN, with every open item listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `rouvane.sp` |
+| `layout/` | one klayout.db script for each drawn block, and the plot script |
 | `bench/` | ngspice benches, fixtures (modulator, pad, PRBS stimulus) and the measurement scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | pytest cases of the measurement code |
-| `doc/` | design review, design failures and plots |
+| `signoff/` | the sign-off configurations (the driver and its three drawn blocks), the locked limits, the open items, and the crossed corners in `crossings/` |
+| `tests/` | pytest cases of the measurement code, and in `faults/` the planted faults |
+| `doc/` | design review, design failures, benches and plots |
 
 The benches, their figures and the definitions behind them are described in
 `doc/benches.rst`.
