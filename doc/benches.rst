@@ -109,7 +109,7 @@ alone, loaded by its next stage.
        holding the tail node at 0.35 V, cascode bases 0.75 V under their
        rails, 0.4 mA keep-alive sinks, and the coils, pads and modulator of the
        top level.
-     - ``bandwidth``, switch bases to the modulator, at least 21.6 GHz
+     - ``bandwidth``, switch bases to the modulator, at least 21.7 GHz
    * - ``signoff/predriver.toml``
      - ``predriver_ac``: driven through the input buffer's rsil loads, loaded by
        the output stage with its cascodes on bench rails.
@@ -123,7 +123,7 @@ alone, loaded by its next stage.
 the output stage's layout script without one via stack between a switch
 collector and its cascode emitter, which LVS must reject.
 
-The output stage's limit is its own bandwidth scaled by 18 / 19.9, the ratio of
+The output stage's limit is its own bandwidth scaled by 18 / 19.8, the ratio of
 the driver's limit to the driver's extracted bandwidth at slow, so a stage that
 loses more than that share would take the driver under 18 GHz. The predriver's
 limit is what its bench gave at slow with the schematic's wiring estimates, the

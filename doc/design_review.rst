@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who saw only the specification
 and the plan, and again later by reading the plan and the specification alone.
 This table keeps every fault that held, what we changed, and the bench that now
-covers it. Where the covering run needs a drawn layout that does not exist yet,
-the row says so.
+covers it. Figures in it come from the sign-off run of ``signoff/rouvane.toml``
+that the README's results table gives, with the input buffer, predriver and
+output stage extracted and the rest schematic.
 
 .. list-table::
    :header-rows: 1
@@ -131,12 +132,12 @@ the row says so.
        bandwidth limit. The coils were tuned at slow.
      - high
      - Series coils of 350 pH (from 450 pH) and a 250 pH coil at each input.
-       The fast eye is now 0.839 and the slow bandwidth 19.9 to 20.1 GHz, with
+       The fast eye is now 0.834 and the slow bandwidth 19.8 to 20.0 GHz, with
        the three drawn blocks extracted. We did not reach 20 GHz in both
        polarities; the predriver and input buffer set the slow corner, and
        speeding them up loaded the buffer more than it gained.
      - ``eye25.eye_ratio`` at every corner, ``ac.bw_ghz`` at slow, and the
-       project row ``peaking`` on ``ac.peaking_db`` (at most 3.5 dB; 3.18 dB
+       project row ``peaking`` on ``ac.peaking_db`` (at most 3.5 dB; 3.15 dB
        at fast).
    * - R15
      - Return loss had 0.98 dB over its limit at slow on the schematic, and
@@ -167,7 +168,7 @@ the row says so.
      - medium
      - The ``trim`` bench sweeps all 64 codes, loaded by the real cascode
        emitters, with four fixed-seed samples at typical. The steps lie between
-       0.938 and 1.048 of the mean step.
+       0.938 and 1.053 of the mean step.
      - Project rows ``trim_step_min`` (at least 0.5) and ``trim_step_max``
        (at most 1.5).
    * - R19
@@ -175,8 +176,8 @@ the row says so.
        mean under data, which the eye records put up to 12 mV away.
      - medium
      - ``eye25`` prints the held midpoint, each level from its own operating
-       point, and the midpoint under data. The difference is at most 16.2 mV
-       (fast, pol = vcc). With the worst static error of 21.8 mV the bias stays
+       point, and the midpoint under data. The difference is at most 16.5 mV
+       (fast, pol = vcc). With the worst static error of 21.9 mV the bias stays
        inside 50 mV under data.
      - Project row ``bias_under_data`` (at most 20 mV).
 

@@ -238,7 +238,8 @@ def half(layout):
     shift_x = outline.right + 1.5
     shift_bottom, shift_top = resistor(drawing, SHIFT, shift_x, sink_bus[3] + 1.1)
     # The stub meets the drain strips on Metal1; vias here would land on theirs.
-    drawing.box("Metal1", shift_bottom.left, sink_bus[1] + 0.2, shift_bottom.right, shift_bottom.top)
+    # It is 3 um wide for the level current, which reaches 3 mA at the servo's end.
+    drawing.box("Metal1", shift_bottom.left, sink_bus[1] + 0.2, shift_bottom.left + 3.0, shift_bottom.top)
 
     # bypass MIM beside the shift rsil; Metal5 bottom plate is the output
     mim_x = shift_x + SHIFT["w"] + 3.0

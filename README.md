@@ -85,7 +85,7 @@ The output stage's configuration also catches its planted missing via in LVS.
 
 | Block | Area | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| `outstage` | 7,890 um2 | bandwidth, switch bases to modulator | at least 21.6 GHz | 26.10 | 23.92 | 26.88 |
+| `outstage` | 7,890 um2 | bandwidth, switch bases to modulator | at least 21.7 GHz | 26.10 | 23.92 | 26.88 |
 | `predriver` | 34,881 um2 | bandwidth, into the switch bases | at least 17.8 GHz | 24.31 | 18.95 | 29.72 |
 | `inbuf` | 10,477 um2 | return loss without the input coil | at least 10 dB | 11.21 | 10.91 | 11.39 |
 
