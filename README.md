@@ -75,7 +75,9 @@ The project adds rows of its own, from the design review:
 
 The energy row is out of reach for this topology, whose load-rail blocks and
 bias need about twice the 100 mW that 4 pJ/bit allows at 25 Gb/s, and it stays
-printed as unmet. The slow bandwidth is 19.98 GHz with pol = 0 and 19.82 GHz
+printed as unmet. A run of `.ci/run` on a clean clone gave the same figures; it
+took 21 minutes on 8 cores, and its benches and layout steps 81 CPU minutes
+(`make times`). The slow bandwidth is 19.98 GHz with pol = 0 and 19.82 GHz
 with pol = vcc, short of the 20 GHz that we aimed for before drawing, and the
 design review says why.
 
