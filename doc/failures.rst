@@ -70,7 +70,9 @@ Eye run at 32 Gb/s stopped with a timestep error
 
 ``eye32`` stopped at 7.34 ns with "timestep too small" in a predriver pair
 device, with a 0.5 ps step limit. Raising ``itl4`` or tightening ``abstol`` did
-not help. A 0.4 ps step limit runs through.
+not help. A 0.4 ps step limit runs through. With the drawn blocks extracted, the
+PRBS benches now use a 1 ps limit, and ``eye32`` runs through at every corner
+with it.
 
 Cascode emitter floating under the start-up clamp
 -------------------------------------------------
