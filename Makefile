@@ -5,7 +5,7 @@ BUILD := build/signoff/rouvane
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUTS := outstage predriver inbuf
 
-.PHONY: eye check test layout pictures signoff pending stimulus times crossings clean
+.PHONY: eye check test layout pictures curves model signoff pending stimulus times crossings clean
 
 # The main job: the 25 Gb/s eye at the typical corner, with its plot
 eye:
@@ -29,11 +29,43 @@ build/gds/%.gds: layout/%.py
 pictures: layout
 	for block in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/picture.py build/gds/$$block.gds doc/layout_$$block.png; done
 
+# Long records and sweeps through the model (make -j8 model), outside the sign-off
+MODEL_CORNERS := tt slow fast cold
+MODEL_RUNS := $(MODEL_CORNERS:%=build/model/%/done) build/model/vcc/done
+
+model: $(MODEL_RUNS)
+	$(PYTHON) -m model.record build/model doc
+
+build/model/%/done: | layout
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $* --out build/model/$* > build/model/$*.log 2>&1 || (tail -n 5 build/model/$*.log; exit 1)
+	touch $@
+
+# vcc from 2.30 to 2.45 V at 0 C, where the level servo has the least room
+build/model/vcc/done: | layout
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner cold --at vdd=2.30,2.35,2.40,2.45 --out build/model/vcc > build/model/vcc.log 2>&1 || (tail -n 5 build/model/vcc.log; exit 1)
+	touch $@
+
+# Typical curves of the datasheet from the sign-off run
+curves:
+	$(PYTHON) bench/plot_eye.py --rate 25 --title "Rouvane, 25 Gb/s PRBS7, tt, extracted core" $(BUILD)/spec/eye25/tt doc/eye25_tt.png
+	$(PYTHON) bench/plot_eye.py --rate 25 --title "Rouvane, 25 Gb/s PRBS7, slow, extracted core" $(BUILD)/spec/eye25/slow doc/eye25_slow.png
+
+# Every configuration at once. The blocks' runs are short and take the cores
+# that the driver's faults leave idle; each run's log is printed at the end.
+SIGNOFF_CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+
 signoff: layout
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config; \
-	done
+	@mkdir -p build/logs
+	@$(MAKE) --no-print-directory -k -j4 $(SIGNOFF_CONFIGS:%=build/logs/signoff-%.log); status=$$?; \
+	  for config in $(SIGNOFF_CONFIGS); do echo "== signoff run signoff/$$config.toml"; cat build/logs/signoff-$$config.log; done; \
+	  exit $$status
+
+build/logs/signoff-%.log: FORCE
+	signoff run signoff/$*.toml > $@ 2>&1
+
+FORCE:
 
 times:
 	$(PYTHON) bench/times.py $(BUILD) $(LAYOUTS:%=build/signoff/%)

@@ -1,8 +1,8 @@
 """Modulator bias after one trim at typical: the trim search and the bias error at the row's corner.
 
 For each target the typical corner is run at two codes, the code that meets the target is
-interpolated, rounded and checked, and then that code is run at the row's corner with the same
-mismatch seed. Each level comes from its own short transient with the input held, so the
+interpolated and rounded, and then that code is run at the row's corner with the same
+mismatch seed; at tt that run is the check. Each level comes from its own short transient with the input held, so the
 level servo has settled on that state as it does under data.
 """
 import os
@@ -72,7 +72,8 @@ def deck(header, netlist, cases):
         ".control",
         "set num_threads=1",
     ]
-    loaded = None
+    # The fixture loads with polarity 0.
+    loaded = 0
     for number, (target, code) in sorted(enumerate(cases), key=lambda case: case[1][0] < 0):
         polarity = 0 if target > 0 else 1
         if polarity != loaded:
@@ -121,10 +122,14 @@ def reverse(target, vdiff):
 
 
 def trim_code(target, first, second, codes=SEARCH_CODES):
-    """The code, 0 to 63, that puts the reverse bias on |target|, from its values at two codes."""
+    """The code, 0 to 63, that brings the reverse bias nearest |target|, from its values at two codes.
+
+    A trim that works backwards still gets the code nearest the target on its line, so
+    that the error shows in the row instead of stopping the bench.
+    """
     slope = (second - first) / (codes[1] - codes[0])
-    if slope <= 0:
-        raise SimulationError(f"the bias does not rise with the code ({first:.4f} V at {codes[0]}, {second:.4f} V at {codes[1]})")
+    if slope == 0:
+        return codes[0]
     return min(63, max(0, round(codes[0] + (abs(target) - first) / slope)))
 
 
@@ -151,14 +156,14 @@ def main():
         first, second = (reverse(target, levels[2 * k + j][0]) for j in range(2))
         codes.append(trim_code(target, first, second))
 
-    # check at typical, then the row's corner with the same seed
+    # the codes at the row's corner, with the same seed
+    # The typical corner's own run of this sample checks the codes at tt.
     chosen = list(zip(TARGETS, codes))
-    checked = simulate("check", header_tt, netlist, chosen, folder)
-    final = checked if corner == "tt" else simulate("corner", header_row, netlist, chosen, folder)
+    final = simulate("corner", header_tt if corner == "tt" else header_row, netlist, chosen, folder)
 
     for k, (target, code) in enumerate(chosen):
-        at_tt, at_corner = reverse(target, checked[k][0]), reverse(target, final[k][0])
-        print(f"* target {target:+.1f} V: code {code}, {at_tt:.4f} V at tt, {at_corner:.4f} V at {corner}, DAC node {final[k][1]:.3f} V")
+        at_corner = reverse(target, final[k][0])
+        print(f"* target {target:+.1f} V: code {code}, {at_corner:.4f} V at {corner}, DAC node {final[k][1]:.3f} V")
         print(f"dac_node_v = {final[k][1]:.6g}")
         print(f"trim_code = {code}")
     error, target = worst_error(TARGETS, [final[k][0] for k in range(len(TARGETS))])

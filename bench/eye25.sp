@@ -9,9 +9,10 @@ Rouvane eye at 25 Gb/s, PRBS7, both polarities
 xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane
 
 * 200 mVppd into the matched input, common mode vdd - 0.4 V, or held at +1 or -1
-.param held=0
-bsourcep sourcep 0 v = vdd - 0.4 + 0.1*(held == 0 ? v(data) : held)
-bsourcen sourcen 0 v = vdd - 0.4 - 0.1*(held == 0 ? v(data) : held)
+* The hold is a source, not a parameter, so that it changes without a reload.
+vheld held 0 0
+bsourcep sourcep 0 v = vdd - 0.4 + 0.1*(v(data)*(1 - abs(v(held))) + v(held))
+bsourcen sourcen 0 v = vdd - 0.4 - 0.1*(v(data)*(1 - abs(v(held))) + v(held))
 
 .save v(outp) v(outn)
 
@@ -21,22 +22,20 @@ set wr_vecnames
 set wr_singlescale
 foreach polarity 0 1
   alterparam polarity=$polarity
+  reset
 
   * bias at rest, each level from its own operating point as in the bias bench
-  alterparam held=1
-  reset
+  alter vheld dc = 1
   tran 10p 0.5n 0 10p
   let vdiff = v(outp) - v(outn)
   wrdata eye25_high_pol$polarity vdiff
-  alterparam held=-1
-  reset
+  alter vheld dc = -1
   tran 10p 0.5n 0 10p
   let vdiff = v(outp) - v(outn)
   wrdata eye25_low_pol$polarity vdiff
 
   * data
-  alterparam held=0
-  reset
+  alter vheld dc = 0
   tran 1p 17.2n 0 1p
   let vdiff = v(outp) - v(outn)
   wrdata eye25_pol$polarity all

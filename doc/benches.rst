@@ -86,6 +86,74 @@ Benches and figures
      - Both load rails at 3.2 V, trim codes 0 and 63 in both polarities, each
        with the input held high and then low from its own operating point.
      - ``vce_cascode_max``, ``vce_other_max``
+   * - ``model``
+     - ``agreement.py``: the model's block runs at the row's corner and at
+       typical, the model's eye, and a transistor eye of one PRBS7 period at
+       25 Gb/s (pol = 0, 0.5 ns held high and low first) under the same
+       stimulus.
+     - ``swing_vppd``, ``bw_ghz``, ``peaking_db``, ``bias_error_mv``,
+       ``noise_mv``, ``eye_height_v``, ``eye_height_ber_v``,
+       ``transistor_swing_vppd``, ``transistor_eye_height_v``,
+       ``eye_error_pct``
+
+Model
+-----
+
+The model in ``model/`` follows the signal through four parts. The input
+buffer and predriver are a linear response, from the source EMF to the switch
+bases, followed by their own DC limiter. The output switch is a second limiter,
+from the switch bases to the modulator, followed by the output network's linear
+response with its coils, pads and the modulator's 60 fF. The photocurrent then
+pulls the reverse voltage down through the loads' own impedance, and we solve
+that loop by iteration, since its gain is under 0.1. The static part reads like
+the bias equation: each held level is the rail difference, plus the trim
+current across the anode-side load, plus or minus half the swing, less the
+photocurrent across both loads and series coils.
+
+Every parameter comes from one blocks deck (``model/blocks.py``) that the
+``model`` bench runs through the corner's header and the extracted netlists, with
+the photocurrent off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Parameter
+   * - AC, 100 MHz to 200 GHz, balanced input
+     - source to switch bases, and source to modulator; the output response is
+       their ratio
+   * - AC, a current from outp to outn
+     - the photocurrent's load impedance, about 75 ohm at low frequency
+   * - AC at 1 MHz, a current into the anode-side cascode emitter
+     - the trim current's transimpedance, about 33 ohm
+   * - DC sweep of the source, -0.4 to 0.4 V
+     - the two limiters, and the held levels at 200 mVppd
+   * - operating points at trim codes 40 and 56, input held
+     - the trim current a code
+   * - transient, held high, then a step down and a step up
+     - the levels under data
+   * - ``.noise`` at each held level
+     - output noise, integrated from 100 MHz to 200 GHz
+
+The levels under data differ from the held levels. When the pair hands over,
+the newly switched transistor is still cool and the level servo is slow, so the
+tail node falls by about 30 mV and the low level sits near -0.32 V where its own
+operating point gives -0.41 V (tt, photocurrent on). The model therefore takes the limiter's shape
+from the DC sweep and its two levels from the steps, read 0.1 to 0.3 ns after
+each step, which is two to seven bits. The held levels, which the ``bias`` row
+judges, stay in the bias equation.
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every noise figure is an estimate from ``.noise`` at the held
+levels, and the eye at a bit-error ratio of 1e-12 is the noise-free eye less
+2 x 7.03 times that estimate.
+
+``make -j8 model`` runs the ``model`` bench at the four corners and at vcc of
+2.30, 2.35, 2.40 and 2.45 V at the cold corner, and then ``python3 -m
+model.record``: PRBS15 and PRBS31 of a million bits at each corner, the
+photocurrent, rail difference and trim code sweeps through the model, and block
+runs at vref of 0.45, 0.50 and 0.55 V. It writes ``doc/model_record.rst``, which the
+datasheet includes, and the model's curves in ``doc/``.
 
 Drawn blocks
 ------------

@@ -71,7 +71,12 @@ output stage extracted and the rest schematic.
      - medium
      - Each follower has its own fixed sink; the servo sets only the
        level-shift current.
-     - ``eye25`` at cold. The vcc sweep through the model waits for the model.
+     - ``eye25`` at cold, and ``make -j8 model``, which runs the ``model``
+       bench at vcc of 2.30 to 2.45 V at 0 C. Down to 2.35 V the transistor
+       swing holds at 1.87 Vppd. At 2.30 V, 3% under the lowest vcc of the
+       specification, it falls to 1.79 Vppd and the model's bias error rises
+       from 15.5 to 31.9 mV, so the servo's room ends a little under the
+       specified range.
    * - R8
      - A 0.7 V ``casbias`` drop at 2.5 mA is 377 ohm at slow.
      - medium
@@ -118,14 +123,16 @@ output stage extracted and the rest schematic.
    * - R13
      - The planned fault "a load resistor at half its width" doubles RL and
        raises the swing, so it can fail no minimum row; and once the output
-       stage is drawn, a patch to its schematic changes only LVS, which does not
-       compare resistor bodies.
+       stage is drawn, a patch to its schematic changes only LVS.
      - medium
      - The fault draws the output loads at twice their width in a copy of
-       ``layout/outstage.py``, so RL and the swing halve. Its pending entry is
-       ``fault-load-double-width``; it comes with the model, because a second
-       entry must fail a row on the model's swing.
-     - The two ``[[fault]]`` entries on that patch, not built yet.
+       ``layout/outstage.py``, so RL and the swing halve. In a trial, the LVS of
+       ``signoff/outstage.toml`` refused it (signoff compares resistor widths),
+       but ``signoff/rouvane.toml`` runs no LVS, so there only the simulations
+       of the extracted netlist can catch it.
+     - ``[[fault]]`` entries ``load_double_width_swing`` on ``swing`` and
+       ``load_double_width_model`` on the project row ``model_swing`` (the
+       model's own swing, at least 1.5 Vppd).
    * - R14
      - At fast, lone bits overshot by a quarter of the swing and rang back into
        the eye (0.756), while slow showed none and had only 5% over the 18 GHz
@@ -180,6 +187,25 @@ output stage extracted and the rest schematic.
        (fast, pol = vcc). With the worst static error of 21.9 mV the bias stays
        inside 50 mV under data.
      - Project row ``bias_under_data`` (at most 20 mV).
+   * - R20
+     - The model took its output levels from the held operating points, which
+       put its PRBS7 eye 8.3% over the transistors' at tt. Under data the low
+       level sits about 0.09 V higher, because the newly switched transistor is
+       still cool and the level servo is slow.
+     - medium
+     - The model keeps the DC sweep's limiter shape but stretches it onto the
+       levels read 0.1 to 0.3 ns after a step in its blocks deck. The held
+       levels stay in the bias equation.
+     - Row ``model_agreement`` at every corner, worst 3.6% (fast).
+   * - R21
+     - With the ``pol`` steering swapped, the trim lowers the bias, and the
+       ``bias`` bench stopped with an error instead of failing its row, so the
+       planted fault could not be caught.
+     - medium
+     - The trim search takes the code nearest the target on the line through
+       its two codes, whichever way the line runs, and the row shows the
+       error.
+     - ``[[fault]]`` entry ``pol_swapped`` on ``bias``.
 
 Matching
 --------

@@ -193,3 +193,30 @@ a fraction of a second. The decks now set the rails, the trim pins and the data
 by altering their sources, with the header's own vdd and vload, and reload only
 when the polarity changes. A sample takes under a minute, and the slow errors
 moved from 19.3 to 21.8 mV to 20.1 to 21.9 mV at the right rail.
+
+Model levels from the held operating points
+-------------------------------------------
+
+The first model took both output levels from the DC sweep, that is from each
+level's own operating point. At tt its PRBS7 eye was 1.768 V high against
+1.633 V from the transistors, 8.3% over, and its low level under data sat at
+-0.41 V where the transistor record settled near -0.32 V. A short transient
+that steps the input down from the held-high point showed why: the tail node
+falls from 0.350 to 0.318 V as the newly switched transistor takes the current
+while still cool, and it creeps back over nanoseconds, far slower than a bit,
+while the level servo waits for microseconds. The model now stretches the DC
+limiter onto the levels read 0.1 to 0.3 ns after each step in its own blocks
+deck, and its eye came within 2.9% at tt, 0.3% at slow, 3.6% at fast and 1.5% at
+cold, in ``signoff sim signoff/rouvane.toml model`` runs at each corner with
+the drawn core extracted. The first comparison was a hand run in
+``build/scratch`` on the netlists of the same kind of run at tt.
+
+Bias bench stopped by a backwards trim
+--------------------------------------
+
+In the first sign-off run with the planted ``pol`` fault, every ``bias`` run
+ended with "the bias does not rise with the code" (0.0559 V at code 32 and
+0.0066 V at 48, tt), because the search refused a falling line. signoff counts
+a bench that stops as an error, not as a failed row, so the fault was not
+caught. The search now takes the code nearest the target on the line whichever
+way it runs, and the row reports the error that this code leaves.

@@ -10,9 +10,11 @@ def test_trim_code_interpolates_between_the_two_codes():
     assert bias.trim_code(0.5, 0.300, 0.356) == 63
 
 
-def test_a_bias_that_falls_with_the_code_fails():
-    with pytest.raises(bias.SimulationError):
-        bias.trim_code(0.4, 0.356, 0.300)
+def test_a_bias_that_falls_with_the_code_gets_the_nearest_code():
+    # -3.5 mV a code: 0.4 V lies at code 19.4 on the line, 0.5 V beyond code 0
+    assert bias.trim_code(0.4, 0.356, 0.300) == 19
+    assert bias.trim_code(0.5, 0.356, 0.300) == 0
+    assert bias.trim_code(0.4, 0.300, 0.300) == 32
 
 
 def test_reverse_bias_follows_the_cathode():
@@ -67,11 +69,13 @@ def test_supply_levels_come_from_the_header():
         bias.supply_levels(HEADER.replace(".param vload=2.6\n", ""))
 
 
-def test_deck_reloads_once_a_polarity_and_sets_each_case():
+def test_deck_reloads_only_for_the_other_polarity_and_sets_each_case():
+    # the fixture loads with polarity 0
     text = bias.deck(HEADER, "/cells.spice", [(0.3, 32), (-0.4, 48), (0.5, 1)])
     lines = text.splitlines()
-    assert lines.count("reset") == 2
-    first, second = lines.index("alterparam polarity=0"), lines.index("alterparam polarity=1")
+    assert lines.count("reset") == 1
+    assert "alterparam polarity=0" not in lines
+    first, second = lines.index(".control"), lines.index("alterparam polarity=1")
     assert first < second
     positive, negative = "\n".join(lines[first:second]), "\n".join(lines[second:])
     # cathode rail 0.3 V above the anode's 2.6 V, on outp for pol = 0 and on outn for pol = vcc

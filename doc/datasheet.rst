@@ -1,0 +1,265 @@
+Rouvane datasheet
+=================
+
+Rouvane is a 25 Gb/s NRZ driver for a lumped electro-absorption modulator, a
+hard block in IHP SG13G2. It drives at least 1.5 Vppd into a 60 fF modulator that
+returns 1 to 3 mA of photocurrent, with the modulator DC-coupled between its two
+outputs. Each output has its own 33 ohm load to its own load rail, so the rail
+difference sets the modulator's reverse bias in either sign, and a 6-bit trim
+sink, steered into the anode side by the ``pol`` pin, cancels the offset that the
+mean photocurrent leaves across the loads. Every current is a reference voltage
+over a kit resistor, so the swing follows the load resistors over process and
+temperature.
+
+Block diagram
+-------------
+
+::
+
+            vcc 2.5 V                                              vlp        vln    2.6 to 3.2 V
+                                                                    |          |
+                                                               shunt coil  shunt coil
+   inp --+                                                          |          |
+         +-- pad -- coil -- inbuf ---- predriver ------- outstage --+-- series coil -- outp --+
+   inn --+                  44 ohm     pair, followers,  switch pair,  series coil -- outn --+ modulator
+                            to vtt     level shift       cascodes,                             60 fF, 1 to 3 mA
+                                          ^              2 x 33 ohm,   ^          ^
+                                          | level servo  rsil tail     |          |
+                                          |                  casbias --+          +-- trimdac <-- trim[5:0], pol
+                                          |                                           and keep-alive sinks
+   vref ----------------------------------+-- bias: three amplifier loops, rsil and rppd references
+
+The input buffer (``inbuf``), the predriver and the output stage (``outstage``)
+are drawn, and every figure below that says "extracted core" simulates their
+extracted layouts with capacitance, while the cascode bias, the trim DAC, the
+bias loops and the lumped coil models are schematic.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - ``inp``, ``inn``
+     - input
+     - CML, common mode vcc - 0.4 V, 200 mVppd and up, 50 ohm a side
+     - data
+   * - ``outp``, ``outn``
+     - output
+     - 1.5 to 3.2 V
+     - modulator terminals
+   * - ``vlp``, ``vln``
+     - supply
+     - 2.6 to 3.2 V
+     - load rails of ``outp`` and ``outn``; their difference sets the bias
+   * - ``vcc``, ``gnd``
+     - supply
+     - 2.5 V within 5%
+     - input buffer, predriver and bias
+   * - ``vref``
+     - input
+     - 0.500 V
+     - reference; the swing is proportional to it
+   * - ``t5`` to ``t0``
+     - static input
+     - 0 or vcc
+     - trim code, about 98 uA a step (``t5`` is the most significant bit)
+   * - ``pol``
+     - static input
+     - 0 or vcc
+     - 0 puts the cathode on ``outp`` and the trim on ``outn``; vcc puts the
+       cathode on ``outn`` and the trim on ``outp``
+
+Absolute maximum ratings
+------------------------
+
+The npn13G2 devices set the limits. A cascode, whose base sits on a decoupled,
+low-impedance bias, may see at most 2.0 V from collector to emitter, and any
+other npn13G2 at most 1.6 V. The block keeps inside both as long as the pins
+stay in the ranges below, because each cascode base is held 0.75 V under its
+own rail by ``casbias`` (with a speed-up capacitor, so that the level follows a
+rail ramp), and both cascodes always carry at least the 0.4 mA keep-alive
+current, so an off cascode keeps its base-emitter voltage and the switch under it
+stays clamped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Rating
+     - Worst simulated
+     - Run
+   * - ``vlp``, ``vln``
+     - 3.2 V, with trim codes 0 to 63 in either polarity
+     - cascode 1.576 V, other 1.385 V (rows ``ends_vce_*``)
+     - sign-off run, extracted core
+   * - ``vcc``
+     - 2.625 V
+     - cascode 1.550 V, other 1.407 V under data (rows ``vce_*``)
+     - sign-off run, extracted core
+   * - Power-up order
+     - any: all supplies together, load rails 5 us first, or vcc and vref
+       5 us first, each ramped in 1 us
+     - cascode 1.858 V, other 1.419 V (rows ``startup_vce_*``)
+     - sign-off run, extracted core
+   * - Junction temperature
+     - 0 to 85 C
+     - all rows at 0 C and 85 C
+     - sign-off run, extracted core
+
+These ratings are the ranges that the sign-off simulations covered. Nothing
+beyond them was simulated, and no device was stressed in silicon.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - vcc
+     - 2.375 V
+     - 2.5 V
+     - 2.625 V
+   * - Anode-side load rail
+     - 2.6 V
+     - 2.7 V
+     - 3.2 V, less the rail difference
+   * - Rail difference, cathode side above anode side
+     - 0.3 V
+     - 0.5 V in the eye benches
+     - 0.5 V
+   * - vref
+     - 
+     - 0.500 V
+     - 
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - Data
+     - 
+     - 25 Gb/s NRZ
+     - 32 Gb/s (stretch row)
+   * - Load
+     - 
+     - 60 fF, 2 mA + 1 mA tanh(1.333 (V - 0.4 V)) of photocurrent, behind an
+       80 um pad with ESD diodes on each pin
+     - 
+
+The sign-off corners are tt (tt devices, 2.5 V, 27 C, anode rail 2.7 V), slow
+(ss and wcs, 2.375 V, 85 C, 2.6 V), fast (ff and bcs, 2.625 V, 0 C, 2.7 V) and
+cold (ss and wcs, 2.375 V, 0 C, 2.6 V).
+
+Electrical characteristics
+--------------------------
+
+The table is written by ``doc/characteristics.py`` from the values of one sign-off
+run, ``signoff run signoff/rouvane.toml`` as ``make check`` runs it on the
+committed sources (the sign-off run, in the rest of this document). Min and Max
+are taken over the four corners, both polarities where a bench runs both, and
+the fixed-seed mismatch samples of the ``bias`` row (four at each corner) and of
+the trim rows (four at tt). Typ is the worst value at tt. "Extracted core" means
+the drawn blocks extracted and the rest schematic, and "model" the Python model
+with its parameters from block runs at the same corner.
+
+.. include:: characteristics.rst
+
+The energy row is a stretch row and is missed. The load-rail blocks and the bias
+alone take about 100 mW, which is what 4 pJ/bit allows at 25 Gb/s, so the
+topology cannot reach it. The slow bandwidth is 19.82 GHz with pol = vcc and
+19.98 GHz with pol = 0.
+
+Model figures
+-------------
+
+The ``model`` bench sets the model's parameters from block runs at each corner,
+runs the model's PRBS7 eye, and runs a transistor eye under the same stimulus.
+The tables below come from ``make -j8 model`` (the model record run), which runs
+that bench at each corner and at four vcc values, and then the long records and
+sweeps through the model. Its bench figures equal those of the sign-off run,
+whose ``model_agreement`` and ``model_swing`` rows are in the table above. The model's noise is an estimate from ``.noise`` at the held levels,
+integrated from 100 MHz to 200 GHz, because ngspice has no periodic noise
+analysis and its devices are silent in a transient. The eye at a bit-error
+ratio of 1e-12 is the noise-free eye less 2 x 7.03 times that estimate.
+
+.. include:: model_record.rst
+
+The vcc sweep checks the level servo's room at its worst, 0 C. Down to 2.35 V
+the transistor swing holds at 1.87 Vppd. At 2.30 V, 3% under the lowest vcc of
+the operating conditions, the swing falls to 1.79 Vppd and the model's bias error
+rises to 31.9 mV, so the servo's room ends a little under the specified range.
+
+The model's levels under data are read within 0.3 ns of a step, so it carries no
+drift slower than that. Over a long pattern the switch temperatures and the level
+servo settle between the two held states, so the long-record figures are those of
+a driver that has just left a hold, as in the transistor eye.
+
+Typical curves
+--------------
+
+.. list-table::
+
+   * - .. image:: eye25_tt.png
+     - .. image:: eye25_slow.png
+   * - 25 Gb/s PRBS7 eye at tt, both polarities, extracted core, sign-off run.
+     - The same at slow.
+   * - .. image:: response.png
+     - .. image:: model_eye_prbs31_tt.png
+   * - Source to modulator at slow, tt and fast, extracted core with the
+       photocurrent off, from the model bench's AC runs in the model record run.
+     - PRBS31, a million bits, tt, model, model record run.
+   * - .. image:: bias_trim.png
+     - .. image:: swing_photocurrent.png
+   * - Bias against the trim code at tt, both polarities, model, model record
+       run. The model's parameters come from pol = 0 runs, and pol = vcc is
+       their mirror.
+     - Swing against the mean photocurrent at tt and slow, model, model record
+       run.
+
+.. list-table::
+
+   * - .. image:: layout_inbuf.png
+     - .. image:: layout_predriver.png
+     - .. image:: layout_outstage.png
+   * - Input buffer, 10,477 um2
+     - Predriver, 34,881 um2
+     - Output stage, 7,890 um2
+
+How to use it
+-------------
+
+**Polarity.** Choose ``pol`` from the modulator's orientation. With ``pol`` = 0 the
+cathode is on ``outp``, so the cathode rail is ``vlp``, and the trim sinks from
+the ``outn`` side. With ``pol`` = vcc everything mirrors: the cathode is on
+``outn``, the cathode rail is ``vln``, and the trim sinks from ``outp``.
+
+**Rails.** Put the anode rail at 2.6 V or more and the cathode rail the target
+bias above it, for example 2.7 V and 3.1 V for 0.4 V. The cathode rail may not
+exceed 3.2 V. The mean photocurrent then pulls the bias down across both loads
+and series coils, about 75 ohm in all, which at 2 mA is 150 mV. The trim current
+across the anode-side load, about 3.2 mV a code at tt, puts it back, so the code
+for a 0.3 to 0.5 V target lands near the middle of the range (45 to 48 at tt in
+the sign-off run).
+
+**One trim at typical.** Set the rails for the target, then step the code until
+the mean of ``V(cathode) - V(anode)`` is nearest the target. The code is
+monotonic under mismatch (its steps lie within 0.94 and 1.05 of the mean step in
+the sign-off run), so a single search suffices. Keep that code over supply and
+temperature. In the sign-off run the bias then stayed within 21.9 mV of its
+target at every corner (slow at worst), against the 50 mV of the specification,
+and under data the midpoint moves by at most a further 16.5 mV.
+
+**Reference.** The tail current is 0.7 vref over an rsil resistor, so the swing
+scales with vref. Table "Reference voltage" of the model record gives the swing
+at 0.45, 0.50 and 0.55 V.
+
+**Start-up.** Any supply order is safe (see the ratings). Every bias current
+settles within 3.53 us of power-up (cold, sign-off run).

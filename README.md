@@ -11,7 +11,10 @@ loads. Every current is a bench reference voltage over a kit resistor, so the
 swing tracks the load resistors over process and temperature. The input buffer,
 the predriver and the output stage are drawn by klayout.db scripts, and every
 bench simulates their extracted netlists. The peaking coils stay lumped models
-outside the drawn core.
+outside the drawn core. A Python model in `model/`, whose parameters come from
+block runs of the extracted core at each corner, carries the records too long
+for the sign-off (a million bits of PRBS31, sweeps of the photocurrent, rails,
+vcc, vref and trim code).
 
 ```
            vcc 2.5 V                                                 vlp      vln   2.6 to 3.2 V
@@ -29,15 +32,18 @@ outside the drawn core.
 
 ## Results
 
-All figures below come from one `signoff run signoff/rouvane.toml` at the four
-corners of the specification, with four fixed-seed mismatch samples a corner for
-the bias row and four at typical for the trim steps. In that run the input
+All figures below come from the `signoff run signoff/rouvane.toml` of one run of
+`.ci/run` on a clean clone (the sign-off run), at the four corners of the
+specification, with four fixed-seed mismatch samples a corner for the bias row
+and four at typical for the trim steps. In that run the input
 buffer, the predriver and the output stage are their extracted layouts
 (capacitance only), and `casbias`, `trimdac`, `bias`, `biasamp` and the coil
 models are schematic, so the "From" column says "extracted core". signoff itself
 labels these rows schematic, because part of the circuit stays schematic. The
 worst value over the corners, samples and both polarities is given with the
-corner that sets it. The run ended SIGNOFF OPEN, with the model row open.
+corner that sets it. The run ended SIGNOFF PASS, with all four planted faults
+caught, and the datasheet (`doc/datasheet.rst`) gives the same figures with the
+minimum, typical and maximum of each.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
@@ -54,7 +60,7 @@ corner that sets it. The run ended SIGNOFF OPEN, with the model row open.
 | `power`, all supplies | at most 250 mW | 220.8 mW | tt | extracted core |
 | `stability`, bias loops | at least 45 deg | 78.3 deg | fast | extracted core |
 | `startup`, settling of every bias current | at most 5 us | 3.53 us | cold | extracted core |
-| `model_agreement` | at most 10% | not built | | open |
+| `model_agreement`, model eye height against the transistors | at most 10% | 3.6% | fast | model against extracted core |
 | `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.926 | fast | extracted core |
 | `energy` (stretch) | at most 4 pJ/bit | 8.83 pJ/bit | tt | extracted core, missed |
 
@@ -72,6 +78,7 @@ The project adds rows of its own, from the design review:
 | `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.053 | tt, sample 4 | extracted core |
 | `tail_current`, over 0.7 vref across the tail rsil | 0.98 to 1.02 | 1.000 | all four | extracted core |
 | `casbias_resistance`, each side | at most 300 ohm | 290.9 ohm | slow | extracted core |
+| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.660 Vppd | slow | model |
 
 The energy row is out of reach for this topology, whose load-rail blocks and
 bias need about twice the 100 mW that 4 pJ/bit allows at 25 Gb/s, and it stays
@@ -104,8 +111,9 @@ pol = vcc), folded over two unit intervals.
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
 with the packages in `requirements.txt`, and `signoff`, the project's sign-off
-command. Only a `signoff run` that ends in SIGNOFF PASS is signed off; the
-present state is SIGNOFF OPEN, with every open item listed in `signoff/pending`.
+command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Every
+configuration ends SIGNOFF PASS, and `signoff/pending` lists what is printed as
+unmet, the energy stretch row.
 
 | Command | What it does |
 |---|---|
@@ -120,6 +128,8 @@ serve the design work and are not part of the tests.
 | `make layout` | the GDS of the three drawn blocks, under `build/gds` |
 | `make pictures` | the layout plots in `doc/` |
 | `make -j8 crossings` | each block's short bench, `eye25` and `startup` at the crossed corners of `signoff/crossings/rouvane.toml` |
+| `make -j8 model` | the `model` bench at the four corners and at vcc from 2.30 to 2.45 V at 0 C, then the model's long records and sweeps, written to `doc/model_record.rst` and the model's curves in `doc/` |
+| `make curves` | the datasheet's eye plots at tt and slow, from the last sign-off run |
 | `make times` | the CPU time of each bench and layout step of the last sign-off run |
 
 ## Pins
@@ -131,7 +141,7 @@ serve the design work and are not part of the tests.
 | `vlp`, `vln` | supply | 2.6 to 3.2 V | load rails of `outp` and `outn` |
 | `vcc`, `gnd` | supply | 2.5 V within 5% | buffer, predriver, bias |
 | `vref` | input | 0.500 V | bench reference; the swing is proportional to it |
-| `t5` to `t0` | static input | 0 or vcc | trim code, about 100 uA a step |
+| `t5` to `t0` | static input | 0 or vcc | trim code, about 98 uA a step |
 | `pol` | static input | 0 or vcc | 0 puts the trim on `outn` (cathode at `outp`), vcc on `outp` |
 
 ## Files
@@ -141,9 +151,10 @@ serve the design work and are not part of the tests.
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `rouvane.sp` |
 | `layout/` | one klayout.db script for each drawn block, and the plot script |
 | `bench/` | ngspice benches, fixtures (modulator, pad, PRBS stimulus) and the measurement scripts |
+| `model/` | the Python model: its equations (`driver.py`), its block runs (`blocks.py`) and its long records (`record.py`) |
 | `signoff/` | the sign-off configurations (the driver and its three drawn blocks), the locked limits, the open items, and the crossed corners in `crossings/` |
 | `tests/` | pytest cases of the measurement code, and in `faults/` the planted faults |
-| `doc/` | design review, design failures, benches and plots |
+| `doc/` | datasheet, design review, design failures, benches and plots |
 
 The benches, their figures and the definitions behind them are described in
 `doc/benches.rst`.
