@@ -52,9 +52,9 @@ def supply_levels(header):
 def deck(header, netlist, cases):
     """One ngspice run of several (target, code) cases, each printing its levels.
 
-    Reloading the circuit costs about 4 s, against well under a second for a case, so the cases
-    set the rails, the trim pins and the data by altering their sources. Only a change of
-    polarity reloads, because the modulator's orientation is a parameter of its subcircuit.
+    Reloading the extracted circuit costs about 13 s, against well under a second for a case,
+    so the cases set the rails, the pins, the data and the modulator's orientation by altering
+    their sources, and the circuit loads once.
     """
     vdd, vload = supply_levels(header)
     lines = [
@@ -72,14 +72,10 @@ def deck(header, netlist, cases):
         ".control",
         "set num_threads=1",
     ]
-    # The fixture loads with polarity 0.
-    loaded = 0
-    for number, (target, code) in sorted(enumerate(cases), key=lambda case: case[1][0] < 0):
+    for number, (target, code) in enumerate(cases):
         polarity = 0 if target > 0 else 1
-        if polarity != loaded:
-            lines += [f"alterparam polarity={polarity}", "reset"]
-            loaded = polarity
         lines += [
+            f"alter vorientation dc = {1 - 2 * polarity}",
             f"alter vpol dc = {vdd * polarity:g}",
             f"alter vlp dc = {vload + abs(target) * (1 - polarity):g}",
             f"alter vln dc = {vload + abs(target) * polarity:g}",

@@ -29,4 +29,6 @@ xpadinn inn vcc 0 pad
 * modulator behind its pads, each clamped to its own load rail
 xpadoutp outp vlp 0 pad
 xpadoutn outn vln 0 pad
-xmodulator outp outn modulator orientation={1 - 2*polarity} photo={photo}
+vorientation orientation 0 {1 - 2*polarity}
+vlight light 0 {photo}
+xmodulator outp outn orientation light modulator

@@ -19,7 +19,9 @@ xseriesp corep outp 0 coil l=350p
 xseriesn coren outn 0 coil l=350p
 xpadp outp vlp 0 pad
 xpadn outn vln 0 pad
-xmodulator outp outn modulator orientation=1 photo=1
+vorientation orientation 0 1
+vlight light 0 1
+xmodulator outp outn orientation light modulator
 
 * cascode bases 0.75 V under each rail, standing in for casbias
 vcasbp casbp_dc vlp -0.75

@@ -17,11 +17,11 @@ bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+alterparam polarity=1
+reset
 foreach photo 1 0
-  alterparam polarity=1
-  alterparam photo=$photo
-  reset
-  tran 1p 11.6n 0 1p
+  alter vlight dc = $photo
+  tran 1p 7.6n 0 1p
   let vdiff = v(outp) - v(outn)
   wrdata photo$photo vdiff
 end

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-HOLD_NS = 3.0
+HOLD_NS = 1.0
 EDGE_PS = 20.0          # linear ramp, so 12 ps from 20 to 80 %
 SEED = 0b1011011
 

@@ -36,7 +36,9 @@ xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane
 
 xpadoutp outp vlp 0 pad
 xpadoutn outn vln 0 pad
-xmodulator outp outn modulator
+vorientation orientation 0 1
+vlight light 0 1
+xmodulator outp outn orientation light modulator
 
 * bias quantities that must settle
 bsettle__vcc settle__vcc 0 v = -i(vcc)

@@ -39,7 +39,7 @@ Benches and figures
      - What it runs
      - Figures
    * - ``eye25``
-     - Input held high and then low for 3 ns each, then two PRBS7 periods at
+     - Input held high and then low for 1 ns each, then two PRBS7 periods at
        25 Gb/s, trim code 40, once with pol = 0 and once with pol = vcc. Before
        each pattern run, two short runs hold the input high and low from their
        own operating points.
@@ -201,7 +201,12 @@ The benches that carry the PRBS pattern (``eye25``, ``eye32``, ``photo`` and
 ``power``) limit the time step to 1 ps. The extraction splits each hv NMOS into
 one device a finger, which made these runs about three times slower, and against
 0.5 ps the 1 ps limit moved the eye ratio at typical by 0.003 and halved the
-time.
+time. For the same reason their holds before the pattern last 1 ns each, down
+from 3 ns, now that the held levels come from the held runs of ``eye25`` and the
+held stress at the highest rail from the ``ends`` bench. The modulator's orientation
+and photocurrent are source voltages rather than parameters, so ``bias`` and
+``photo`` change them without reloading the circuit, which takes about 13 s
+with the extracted core.
 
 Crossed corners
 ---------------
@@ -371,8 +376,8 @@ of V(outp) - V(outn) from 0.3 to 0.5 ns in the two held runs, the same levels
 that the ``bias`` bench reads. The midpoint under data is the time mean over the
 last whole PRBS7 period, less the share of its one extra one, which would
 otherwise add (64 - 63)/127 of half the swing. ``bias_shift_mv`` is the
-difference between the two. We do not take the held levels from the 3 ns holds
-at the start of the pattern run, because the level after the handover is still
+difference between the two. We do not take the held levels from the holds at
+the start of the pattern run, because the level after the handover is still
 moving with the switches' self-heating there.
 
 The trim steps are read from the drain current of the selected steering device

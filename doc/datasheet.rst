@@ -106,7 +106,7 @@ stays clamped.
        5 us first, each ramped in 1 us
      - cascode 1.858 V, other 1.419 V (rows ``startup_vce_*``)
      - sign-off run, extracted core
-   * - Junction temperature
+   * - Temperature
      - 0 to 85 C
      - all rows at 0 C and 85 C
      - sign-off run, extracted core
@@ -161,12 +161,12 @@ cold (ss and wcs, 2.375 V, 0 C, 2.6 V).
 Electrical characteristics
 --------------------------
 
-The table is written by ``doc/characteristics.py`` from the values of one sign-off
-run, ``signoff run signoff/rouvane.toml`` as ``make check`` runs it on the
-committed sources (the sign-off run, in the rest of this document). Min and Max
-are taken over the four corners, both polarities where a bench runs both, and
-the fixed-seed mismatch samples of the ``bias`` row (four at each corner) and of
-the trim rows (four at tt). Typ is the worst value at tt. "Extracted core" means
+The table is written by ``doc/characteristics.py`` from the values of the
+``signoff run signoff/rouvane.toml`` in one run of ``.ci/run`` on a clean clone
+(the sign-off run, in the rest of this document), which also gives the README's
+results table. Min and Max are taken over the four corners, both polarities
+where a bench runs both, and the fixed-seed mismatch samples of the ``bias`` row
+(four at each corner) and of the trim rows (four at tt). Typ is the worst value at tt. "Extracted core" means
 the drawn blocks extracted and the rest schematic, and "model" the Python model
 with its parameters from block runs at the same corner.
 
@@ -185,9 +185,10 @@ runs the model's PRBS7 eye, and runs a transistor eye under the same stimulus.
 The tables below come from ``make -j8 model`` (the model record run), which runs
 that bench at each corner and at four vcc values, and then the long records and
 sweeps through the model. Its bench figures equal those of the sign-off run,
-whose ``model_agreement`` and ``model_swing`` rows are in the table above. The model's noise is an estimate from ``.noise`` at the held levels,
-integrated from 100 MHz to 200 GHz, because ngspice has no periodic noise
-analysis and its devices are silent in a transient. The eye at a bit-error
+whose ``model_agreement`` and ``model_swing`` rows are in the table above. The
+model's noise is an estimate from ``.noise`` at the held levels, integrated from
+100 MHz to 200 GHz, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The eye at a bit-error
 ratio of 1e-12 is the noise-free eye less 2 x 7.03 times that estimate.
 
 .. include:: model_record.rst
@@ -198,9 +199,10 @@ the operating conditions, the swing falls to 1.79 Vppd and the model's bias erro
 rises to 31.9 mV, so the servo's room ends a little under the specified range.
 
 The model's levels under data are read within 0.3 ns of a step, so it carries no
-drift slower than that. Over a long pattern the switch temperatures and the level
-servo settle between the two held states, so the long-record figures are those of
-a driver that has just left a hold, as in the transistor eye.
+drift slower than that. Over a long pattern we expect the switch temperatures and
+the level servo to settle between the two held states, which no run here covers,
+so the long-record figures describe a driver that has just left a hold, as the
+transistor eye does.
 
 Typical curves
 --------------
@@ -245,14 +247,14 @@ the ``outn`` side. With ``pol`` = vcc everything mirrors: the cathode is on
 bias above it, for example 2.7 V and 3.1 V for 0.4 V. The cathode rail may not
 exceed 3.2 V. The mean photocurrent then pulls the bias down across both loads
 and series coils, about 75 ohm in all, which at 2 mA is 150 mV. The trim current
-across the anode-side load, about 3.2 mV a code at tt, puts it back, so the code
+across the anode-side load, about 3.1 mV a code at tt, puts it back, so the code
 for a 0.3 to 0.5 V target lands near the middle of the range (45 to 48 at tt in
 the sign-off run).
 
 **One trim at typical.** Set the rails for the target, then step the code until
 the mean of ``V(cathode) - V(anode)`` is nearest the target. The code is
-monotonic under mismatch (its steps lie within 0.94 and 1.05 of the mean step in
-the sign-off run), so a single search suffices. Keep that code over supply and
+monotonic under mismatch (its steps lie between 0.94 and 1.05 of the mean step
+in the sign-off run), so a single search suffices. Keep that code over supply and
 temperature. In the sign-off run the bias then stayed within 21.9 mV of its
 target at every corner (slow at worst), against the 50 mV of the specification,
 and under data the midpoint moves by at most a further 16.5 mV.

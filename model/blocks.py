@@ -79,8 +79,7 @@ def blocks_deck(header, netlist, reference=None):
         "set wr_singlescale",
         "* KLU breaks .noise",
         "option sparse",
-        "alterparam photo=0",
-        "reset",
+        "alter vlight dc = 0",
         *rails(vload, reference),
 
         "* small-signal responses at the balanced point",

@@ -1,5 +1,5 @@
 """Behavioural model of the Rouvane driver."""
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import optimize, signal, special
@@ -162,6 +162,16 @@ class Bias:
         """Midpoint of the two held levels."""
         return sum(self.levels(rail_difference_v, code, scale)) / 2
 
+    def midpoint(self, vlp, vln, polarity, code, scale=1.0):
+        """Midpoint of V(outp) - V(outn) for the two rails and pol, the trim on the anode side.
+
+        The parameters come from pol = 0 runs, and pol = vcc takes them mirrored.
+        """
+        unloaded = unloaded_differential(vlp, vln, polarity, code, self.trim_ohm, self.trim_ohm, self.trim_lsb_a, self.offset_v)
+        middle = differential(unloaded, polarity)
+        levels = self.loaded(middle + self.half_swing_v, scale), self.loaded(middle - self.half_swing_v, scale)
+        return differential(sum(levels) / 2, polarity)
+
     def code_for(self, target_v, rail_difference_v=None, scale=1.0):
         """The trim code, 0 to 63, that puts the reverse bias nearest |target|, rails |target| apart."""
         rails = abs(target_v) if rail_difference_v is None else rail_difference_v
@@ -191,20 +201,8 @@ class Driver:
     photo: Response             # current from cathode to anode to reverse voltage
     bias: Bias
     noise_v: float              # rms at the modulator, an estimate from .noise
-    rail_difference_v: float
+    rail_difference_v: float    # at which the block runs measured the levels
     code: int
-    measured_rail_difference_v: float = None
-    measured_code: int = None
-
-    def __post_init__(self):
-        if self.measured_rail_difference_v is None:
-            self.measured_rail_difference_v = self.rail_difference_v
-        if self.measured_code is None:
-            self.measured_code = self.code
-
-    def with_levels(self, rail_difference_v=None, code=None):
-        return replace(self, rail_difference_v=self.rail_difference_v if rail_difference_v is None else rail_difference_v,
-                       code=self.code if code is None else code)
 
     def small_signal(self, scale=1.0):
         """Source EMF to modulator, with the photocurrent's own feedback at the balanced level."""
@@ -217,9 +215,7 @@ class Driver:
     def waveform(self, source_v, scale=1.0, step_s=STEP_S):
         """Reverse voltage at the modulator for a record of the source EMF, pol = 0."""
         bases = self.front_limit(self.front.normalized().apply(source_v, step_s))
-        shift = (self.bias.unloaded_midpoint(self.rail_difference_v, self.code)
-                 - self.bias.unloaded_midpoint(self.measured_rail_difference_v, self.measured_code))
-        unloaded = self.output.normalized().apply(self.output_limit(bases) + shift, step_s)
+        unloaded = self.output.normalized().apply(self.output_limit(bases), step_s)
         reverse = unloaded
         for _ in range(PHOTO_ITERATIONS):
             reverse = unloaded - self.photo.apply(photocurrent(reverse, scale), step_s)

@@ -223,10 +223,11 @@ def main(argv=None):
         row(f"+-{target:.1f}", code, *(f"{models[corner].bias.reverse_bias(target, code):.3f}" for corner in CORNERS))
     codes = np.arange(64)
     series = {}
+    anode = 2.7
     for difference in (0.3, 0.5):
-        reverse = np.array([models["tt"].bias.reverse_bias(difference, code) for code in codes])
-        series[f"pol = 0, rails {difference:.1f} V apart"] = (codes, reverse)
-        series[f"pol = vcc, rails {difference:.1f} V apart"] = (codes, -reverse)
+        for polarity, name, rails in ((0, "0", (anode + difference, anode)), (1, "vcc", (anode, anode + difference))):
+            midpoints = [models["tt"].bias.midpoint(*rails, polarity, code) for code in codes]
+            series[f"pol = {name}, rails {difference:.1f} V apart"] = (codes, midpoints)
     curve(pictures / "bias_trim.png", "Bias against trim code, tt, model", "trim code", "V(outp) - V(outn) midpoint (V)", series)
 
     table("Reference voltage, tt", ["vref (V)", "Swing (Vppd)", "Eye height (V)", "Bandwidth (GHz)"])

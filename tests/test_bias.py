@@ -69,20 +69,22 @@ def test_supply_levels_come_from_the_header():
         bias.supply_levels(HEADER.replace(".param vload=2.6\n", ""))
 
 
-def test_deck_reloads_only_for_the_other_polarity_and_sets_each_case():
-    # the fixture loads with polarity 0
+def test_deck_loads_once_and_sets_each_case():
     text = bias.deck(HEADER, "/cells.spice", [(0.3, 32), (-0.4, 48), (0.5, 1)])
     lines = text.splitlines()
-    assert lines.count("reset") == 1
-    assert "alterparam polarity=0" not in lines
-    first, second = lines.index(".control"), lines.index("alterparam polarity=1")
-    assert first < second
-    positive, negative = "\n".join(lines[first:second]), "\n".join(lines[second:])
+    assert "reset" not in lines
+    starts = [k for k, line in enumerate(lines) if line.startswith("alter vorientation")]
+    assert len(starts) == 3
+    positive = "\n".join(lines[starts[0]:starts[1]]) + "\n".join(lines[starts[2]:])
+    negative = "\n".join(lines[starts[1]:starts[2]])
+    # the cathode on outp for pol = 0 and on outn for pol = vcc
+    assert "alter vorientation dc = 1" in positive and "alter vorientation dc = -1" in negative
+    assert "alter vpol dc = 0" in positive and "alter vpol dc = 2.375" in negative
     # cathode rail 0.3 V above the anode's 2.6 V, on outp for pol = 0 and on outn for pol = vcc
     assert "alter vlp dc = 2.9" in positive and "alter vln dc = 2.6" in positive
     assert "alter vlp dc = 2.6" in negative and "alter vln dc = 3" in negative
     # code 48 sets t5 and t4 only, code 1 sets t0 only
     assert "alter vt5 dc = 2.375" in negative and "alter vt4 dc = 2.375" in negative and "alter vt0 dc = 0" in negative
     assert "alter vt0 dc = 2.375" in positive and "alter vt5 dc = 0" in positive
-    # each case keeps its own number, whatever the order it runs in
+    # each case keeps its own number
     assert "case1_high" in negative and "case2_low" in positive and "case0_dac" in positive

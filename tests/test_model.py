@@ -102,6 +102,14 @@ def test_photocurrent_pulls_the_bias_down_across_the_loads():
     assert bias.reverse_bias(0.4, 40) < middle - 75 * 1e-3
 
 
+def test_midpoint_follows_the_cathode_in_each_polarity():
+    bias = driver.Bias(loads_ohm=75, trim_ohm=33, trim_lsb_a=1e-4, half_swing_v=0.9, offset_v=0.002)
+    # pol = 0: cathode rail vlp 0.4 V up; pol = vcc: cathode rail vln 0.5 V up
+    assert bias.midpoint(3.1, 2.7, 0, 40) == pytest.approx(bias.reverse_bias(0.4, 40))
+    assert bias.midpoint(2.7, 3.2, 1, 40) == pytest.approx(-bias.reverse_bias(0.5, 40))
+    assert bias.midpoint(2.7, 3.2, 1, 40, scale=0) == pytest.approx(-(0.5 + 33 * 40e-4 + 0.002))
+
+
 def test_photocurrent_at_its_knee_and_ends():
     assert driver.photocurrent(0.4) == pytest.approx(2e-3)
     assert driver.photocurrent(5.0) == pytest.approx(3e-3, rel=1e-3)
