@@ -72,7 +72,7 @@ def main(argv=None):
             columns = load(Path(os.environ.get("SIGNOFF_DIR", "."), record))
             if "vdiff" not in columns:
                 raise RecordError(f"{record}: no vdiff column")
-            figures = measure(columns["time"], columns["vdiff"], prbs.pattern(args.periods), args.rate, 2 * prbs.HOLD_NS * 1e-9)
+            figures = measure(columns["time"], columns["vdiff"], prbs.pattern(args.periods), args.rate, prbs.START_NS * 1e-9)
         except RecordError as error:
             print(f"eye: {error}", file=sys.stderr)
             return 1

@@ -26,7 +26,7 @@ def held_level(time, value):
     return mean_over(time, value, HELD_FROM_NS * 1e-9, HELD_TO_NS * 1e-9)
 
 
-def measure(time, value, high, low, rate_gbps, periods=2, hold_ns=prbs.HOLD_NS):
+def measure(time, value, high, low, rate_gbps, periods=2, start_ns=prbs.START_NS):
     """Held midpoint, the midpoint under data and their difference, in volts.
 
     high and low are the levels with the input held, each from its own operating point. The
@@ -38,7 +38,7 @@ def measure(time, value, high, low, rate_gbps, periods=2, hold_ns=prbs.HOLD_NS):
     held = (high + low) / 2
     bits = prbs.pattern(1)
     period = len(bits) * 1e-9 / rate_gbps
-    start = 2 * hold_ns * 1e-9 + (periods - 1) * period
+    start = start_ns * 1e-9 + (periods - 1) * period
     ones, zeros = int(bits.sum()), int(len(bits) - bits.sum())
     excess = (ones - zeros) / len(bits) * (high - low) / 2
     under_data = mean_over(time, value, start, start + period) - excess

@@ -14,7 +14,7 @@ def swing(path, rate_gbps):
     columns = load(path)
     if "vdiff" not in columns:
         raise RecordError(f"{path}: no vdiff column")
-    return eye.measure(columns["time"], columns["vdiff"], prbs.pattern(), rate_gbps, 2 * prbs.HOLD_NS * 1e-9)["swing_vppd"]
+    return eye.measure(columns["time"], columns["vdiff"], prbs.pattern(), rate_gbps, prbs.START_NS * 1e-9)["swing_vppd"]
 
 
 def loss_pct(with_photo, without_photo):

@@ -31,7 +31,7 @@ def main(argv=None):
     parser.add_argument("--title", default="Rouvane, 25 Gb/s PRBS7, tt, drawn core extracted")
     args = parser.parse_args(argv)
     period = 1e-9 / args.rate
-    start = 2 * prbs.HOLD_NS * 1e-9
+    start = prbs.START_NS * 1e-9
     figure, axes = plot.subplots(1, len(args.records), figsize=(4.2 * len(args.records), 3.4), squeeze=False)
     try:
         for axis, name in zip(axes[0], args.records):

@@ -39,7 +39,7 @@ Benches and figures
      - What it runs
      - Figures
    * - ``eye25``
-     - Input held high and then low for 1 ns each, then two PRBS7 periods at
+     - Input held high for 0.5 ns and low for 3 ns, then two PRBS7 periods at
        25 Gb/s, trim code 40, once with pol = 0 and once with pol = vcc. Before
        each pattern run, two short runs hold the input high and low from their
        own operating points.
@@ -201,9 +201,12 @@ The benches that carry the PRBS pattern (``eye25``, ``eye32``, ``photo`` and
 ``power``) limit the time step to 1 ps. The extraction splits each hv NMOS into
 one device a finger, which made these runs about three times slower, and against
 0.5 ps the 1 ps limit moved the eye ratio at typical by 0.003 and halved the
-time. For the same reason their holds before the pattern last 1 ns each, down
-from 3 ns, now that the held levels come from the held runs of ``eye25`` and the
-held stress at the highest rail from the ``ends`` bench. The modulator's orientation
+time. For the same reason the high hold before the pattern lasts 0.5 ns, down
+from 3 ns. The run starts from the held-high operating point, self-heating
+included, so a longer high hold changes nothing. The 3 ns low hold stays,
+because it lets the other switch warm up, and the midpoint under data depends
+on it: with 1 ns of each hold, ``bias_shift_mv`` at fast went from 16.5 to
+29.4 mV in a ``signoff sim`` run. The modulator's orientation
 and photocurrent are source voltages rather than parameters, so ``bias`` and
 ``photo`` change them without reloading the circuit, which takes about 13 s
 with the extracted core.

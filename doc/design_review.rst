@@ -32,7 +32,7 @@ output stage extracted and the rest schematic.
        switch reaches 1.6 to 1.8 V at a 3.1 to 3.2 V rail. PRBS runs hide it.
      - high
      - Equal 0.4 mA keep-alive sinks on both cascode emitters, always on.
-     - ``eye25`` holds the input high and then low for 1 ns each before the
+     - ``eye25`` holds the input high for 0.5 ns and low for 3 ns before the
        pattern, and ``bench/stress.py`` takes the Vce maxima of every npn13G2
        over the whole run, both polarities. ``ends`` holds each level from its
        own operating point at the 3.2 V rail.

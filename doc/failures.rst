@@ -220,3 +220,18 @@ ended with "the bias does not rise with the code" (0.0559 V at code 32 and
 a bench that stops as an error, not as a failed row, so the fault was not
 caught. The search now takes the code nearest the target on the line whichever
 way it runs, and the row reports the error that this code leaves.
+
+Sign-off over 30 minutes, and holds that set the midpoint
+---------------------------------------------------------
+
+With the ``model`` bench and the three planted faults added, ``.ci/run`` on a
+clean clone took 36 minutes. The faults start only after every row has run,
+and the rerun of ``eye25`` at four corners for the doubled loads sets their
+length. We cut reloads of the circuit (about 13 s each with the extracted core)
+by turning the modulator's orientation and photocurrent into source voltages,
+ran the four configurations side by side, and shortened the holds before the
+PRBS patterns. Holds of 1 ns each took ``bias_shift_mv`` at fast from 16.5 to
+29.4 mV, over the 20 mV of ``bias_under_data``, because the low hold is what
+lets the other switch warm up before the data. Only the high hold is now short
+(0.5 ns), since the run starts from the held-high operating point with its
+self-heating settled, and the low hold keeps its 3 ns.

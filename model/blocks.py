@@ -139,7 +139,7 @@ def blocks_deck(header, netlist, reference=None):
 
 def stimulus(path):
     """The eye's source: held high and low, then the pattern, as a PWL of +1/-1."""
-    times, values = prbs.corners(prbs.pattern(2), RATE_GBPS, hold_ns=HOLD_S * 1e9, edge_ps=EDGE_S * 1e12)
+    times, values = prbs.corners(prbs.pattern(2), RATE_GBPS, high_ns=HOLD_S * 1e9, low_ns=HOLD_S * 1e9, edge_ps=EDGE_S * 1e12)
     rows = "\n".join(f"+ {time * 1e12:.3f}p {value:g}" for time, value in zip(times, values))
     Path(path).write_text(f"vdata data 0 pwl(\n{rows}\n+ )\n")
 

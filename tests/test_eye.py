@@ -7,7 +7,7 @@ from record import RecordError
 
 RATE = 25
 PERIOD = 40e-12
-START = 2 * prbs.HOLD_NS * 1e-9
+START = prbs.START_NS * 1e-9
 
 
 def waveform(amplitude=0.4, delay=0.0, tau=0.0, step=0.25e-12):

@@ -14,7 +14,7 @@ def waveform(amplitude=0.95, offset=0.4, shift=0.0, step=0.5e-12, end_ns=17.2):
     times, levels = prbs.corners(prbs.pattern(2), RATE)
     time = np.arange(0, end_ns * 1e-9, step)
     value = offset + amplitude * np.interp(time, times, levels)
-    value[time >= 2 * prbs.HOLD_NS * 1e-9] += shift
+    value[time >= prbs.START_NS * 1e-9] += shift
     return time, value
 
 

@@ -24,12 +24,13 @@ def test_edges_are_12_ps_from_20_to_80_percent():
 
 
 def test_hold_high_then_low_before_the_pattern():
-    hold = prbs.HOLD_NS * 1e-9
+    high, low = prbs.HIGH_NS * 1e-9, prbs.LOW_NS * 1e-9
     times, levels = prbs.corners(np.array([1, 0]), 25)
-    assert np.interp(0.5 * hold, times, levels) == 1
-    assert np.interp(1.5 * hold, times, levels) == -1
-    assert np.interp(2 * hold + 30e-12, times, levels) == pytest.approx(1)
-    assert np.interp(2 * hold + 70e-12, times, levels) == pytest.approx(-1)
+    assert np.interp(0.5 * high, times, levels) == 1
+    assert np.interp(high + 0.5 * low, times, levels) == -1
+    assert np.interp(high + low + 30e-12, times, levels) == pytest.approx(1)
+    assert np.interp(high + low + 70e-12, times, levels) == pytest.approx(-1)
+    assert prbs.START_NS * 1e-9 == pytest.approx(high + low)
 
 
 def test_committed_stimulus_matches_the_generator(tmp_path):
