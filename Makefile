@@ -21,9 +21,12 @@ test:
 # Drawn core, from the klayout.db scripts
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
+# The kit's PCell library writes and deletes fixed names in the temporary
+# folder as it loads, so two builds at once (planted faults) need a folder each.
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/$*.py $@
+	@echo "$(KLAYOUT_PYTHON) layout/$*.py $@"
+	@folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT_PYTHON) layout/$*.py $@; status=$$?; rm -rf $$folder; exit $$status
 
 # Pictures of the drawn blocks for the documents
 pictures: layout
@@ -52,9 +55,11 @@ curves:
 	$(PYTHON) bench/plot_eye.py --rate 25 --title "Rouvane, 25 Gb/s PRBS7, tt, extracted core" $(BUILD)/spec/eye25/tt doc/eye25_tt.png
 	$(PYTHON) bench/plot_eye.py --rate 25 --title "Rouvane, 25 Gb/s PRBS7, slow, extracted core" $(BUILD)/spec/eye25/slow doc/eye25_slow.png
 
-# Every configuration at once. The blocks' runs are short and take the cores
-# that the driver's faults leave idle; each run's log is printed at the end.
+# Every configuration at once, each run's log printed at the end. signoff gives
+# each planted fault an equal share of its runs, so with three faults and 8 runs
+# the eye25 rerun would take two rounds; 12 runs give each fault four.
 SIGNOFF_CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+SIGNOFF_RUNS := 12
 
 signoff: layout
 	@mkdir -p build/logs
@@ -63,7 +68,7 @@ signoff: layout
 	  exit $$status
 
 build/logs/signoff-%.log: FORCE
-	signoff run signoff/$*.toml > $@ 2>&1
+	signoff run -j $(SIGNOFF_RUNS) signoff/$*.toml > $@ 2>&1
 
 FORCE:
 

@@ -36,7 +36,7 @@ foreach polarity 0 1
 
   * data
   alter vheld dc = 0
-  tran 1p 14.7n 0 1p
+  tran 2p 14.7n 0 2p
   let vdiff = v(outp) - v(outn)
   wrdata eye25_pol$polarity all
 end

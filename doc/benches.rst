@@ -198,10 +198,13 @@ limit is what its bench gave at slow with the schematic's wiring estimates, the
 state in which the driver met its rows.
 
 The benches that carry the PRBS pattern (``eye25``, ``eye32``, ``photo`` and
-``power``) limit the time step to 1 ps. The extraction splits each hv NMOS into
-one device a finger, which made these runs about three times slower, and against
-0.5 ps the 1 ps limit moved the eye ratio at typical by 0.003 and halved the
-time. For the same reason the high hold before the pattern lasts 0.5 ns, down
+``power``) limit the time step to 2 ps. The extraction splits each hv NMOS into
+one device a finger, which made these runs about three times slower. Against
+0.5 ps a 1 ps limit moved the eye ratio at typical by 0.003 and halved the time,
+and against 1 ps the 2 ps limit moved the eye ratio by 0.004 at tt and 0.005 at
+fast, the swing by 0.2% and ``bias_shift_mv`` by at most 0.3 mV, and cut the analysis
+time of ``eye25`` by a third (``signoff sim`` runs at tt and fast). The model
+bench's own transistor eye keeps 1 ps. For the same reason the high hold before the pattern lasts 0.5 ns, down
 from 3 ns. The run starts from the held-high operating point, self-heating
 included, so a longer high hold changes nothing. The 3 ns low hold stays,
 because it lets the other switch warm up, and the midpoint under data depends

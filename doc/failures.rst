@@ -71,8 +71,8 @@ Eye run at 32 Gb/s stopped with a timestep error
 ``eye32`` stopped at 7.34 ns with "timestep too small" in a predriver pair
 device, with a 0.5 ps step limit. Raising ``itl4`` or tightening ``abstol`` did
 not help. A 0.4 ps step limit runs through. With the drawn blocks extracted, the
-PRBS benches now use a 1 ps limit, and ``eye32`` runs through at every corner
-with it.
+PRBS benches moved to a 1 ps limit and later to 2 ps, and ``eye32`` runs through
+at every corner with both.
 
 Cascode emitter floating under the start-up clamp
 -------------------------------------------------
@@ -225,13 +225,27 @@ Sign-off over 30 minutes, and holds that set the midpoint
 ---------------------------------------------------------
 
 With the ``model`` bench and the three planted faults added, ``.ci/run`` on a
-clean clone took 36 minutes. The faults start only after every row has run,
-and the rerun of ``eye25`` at four corners for the doubled loads sets their
-length. We cut reloads of the circuit (about 13 s each with the extracted core)
-by turning the modulator's orientation and photocurrent into source voltages,
-ran the four configurations side by side, and shortened the holds before the
-PRBS patterns. Holds of 1 ns each took ``bias_shift_mv`` at fast from 16.5 to
-29.4 mV, over the 20 mV of ``bias_under_data``, because the low hold is what
-lets the other switch warm up before the data. Only the high hold is now short
-(0.5 ns), since the run starts from the held-high operating point with its
-self-heating settled, and the low hold keeps its 3 ns.
+clean clone took 36 minutes. The faults start only after every row has run, and
+signoff gives each fault an equal share of its runs, 2 of 8 with three faults,
+so the rerun of ``eye25`` at four corners for the doubled loads took two rounds
+of about 9 minutes' worth. We let ``signoff run`` start 12 runs at once, which
+gives each fault 4, raised the PRBS benches' step limit from 1 to 2 ps, turned
+the modulator's orientation and photocurrent into source voltages so that
+``bias`` and ``photo`` no longer reload the circuit (about 13 s each time with
+the extracted core), and shortened the holds before the PRBS patterns. Holds of
+1 ns each took ``bias_shift_mv`` at fast from 16.5 to 29.4 mV, over the 20 mV of
+``bias_under_data``, because the low hold is what lets the other switch warm up
+before the data. Only the high hold is now short (0.5 ns), since the run starts
+from the held-high operating point with its self-heating settled, and the low
+hold keeps its 3 ns.
+
+Two layout builds at once
+-------------------------
+
+In one clean-clone run of ``.ci/run`` the two planted faults on the output
+loads rebuilt ``build/gds/outstage.gds`` in their own copies at the same moment,
+and one build stopped in the kit's PCell library with "No such file or
+directory: '/tmp/bondpad_code_pre.py'". The library writes and deletes fixed
+file names in the temporary folder as it loads, so the two imports raced, and a
+fault whose build fails is no catch. Each layout build now gets a temporary
+folder of its own through ``TMPDIR``.
