@@ -29,31 +29,31 @@
      - tt
      - extracted core
    * - Differential swing at 25 Gb/s PRBS7
-     - 1.628
-     - 1.823
-     - 2.002
+     - 1.632
+     - 1.827
+     - 2.007
      - Vppd
      - at least 1.5
      - slow
      - extracted core
    * - Vertical eye opening over swing at 25 Gb/s PRBS7
-     - 0.8338
-     - 0.872
-     - 0.9865
+     - 0.8284
+     - 0.868
+     - 0.9843
      - 
      - at least 0.7
      - fast
      - extracted core
    * - Largest collector-emitter voltage of a cascode npn13G2
-     - 1.433
-     - 1.51
-     - 1.55
+     - 1.432
+     - 1.511
+     - 1.551
      - V
      - at most 2
      - fast
      - extracted core
    * - Largest collector-emitter voltage of any other npn13G2
-     - 1.327
+     - 1.326
      - 1.407
      - 1.407
      - V
@@ -85,9 +85,9 @@
      - slow sample 1
      - extracted core
    * - Swing lost to the 1 to 3 mA photocurrent
-     - 6.119
-     - 7.539
-     - 8.294
+     - 6.113
+     - 7.559
+     - 8.344
      - %
      - at most 15
      - slow
@@ -125,17 +125,17 @@
      - fast
      - model against extracted core
    * - Vertical eye opening over swing at 32 Gb/s PRBS7 (stretch)
-     - 0.9263
-     - 0.9577
-     - 0.9635
+     - 0.9302
+     - 0.9597
+     - 0.9617
      - 
      - at least 0.5
      - fast
      - extracted core
    * - Energy per bit at 25 Gb/s (stretch)
-     - 8.833
-     - 8.833
-     - 8.833
+     - 8.832
+     - 8.832
+     - 8.832
      - pJ/bit
      - at most 4
      - tt
@@ -165,9 +165,9 @@
      - fast
      - extracted core
    * - Midpoint under 25 Gb/s PRBS7 less the midpoint of the held levels, both polarities
-     - 5.572
-     - 13.44
-     - 16.48
+     - 5.735
+     - 13.27
+     - 16.18
      - mV
      - at most 20
      - fast

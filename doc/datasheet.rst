@@ -99,7 +99,7 @@ stays clamped.
      - sign-off run, extracted core
    * - ``vcc``
      - 2.625 V
-     - cascode 1.550 V, other 1.407 V under data (rows ``vce_*``)
+     - cascode 1.551 V, other 1.407 V under data (rows ``vce_*``)
      - sign-off run, extracted core
    * - Power-up order
      - any: all supplies together, load rails 5 us first, or vcc and vref
@@ -257,7 +257,7 @@ monotonic under mismatch (its steps lie between 0.94 and 1.05 of the mean step
 in the sign-off run), so a single search suffices. Keep that code over supply and
 temperature. In the sign-off run the bias then stayed within 21.9 mV of its
 target at every corner (slow at worst), against the 50 mV of the specification,
-and under data the midpoint moves by at most a further 16.5 mV.
+and under data the midpoint moves by at most a further 16.2 mV.
 
 **Reference.** The tail current is 0.7 vref over an rsil resistor, so the swing
 scales with vref. Table "Reference voltage" of the model record gives the swing

@@ -140,7 +140,7 @@ output stage extracted and the rest schematic.
        bandwidth limit. The coils were tuned at slow.
      - high
      - Series coils of 350 pH (from 450 pH) and a 250 pH coil at each input.
-       The fast eye is now 0.834 and the slow bandwidth 19.8 to 20.0 GHz, with
+       The fast eye is now 0.828 and the slow bandwidth 19.8 to 20.0 GHz, with
        the three drawn blocks extracted. We did not reach 20 GHz in both
        polarities; the predriver and input buffer set the slow corner, and
        speeding them up loaded the buffer more than it gained.
@@ -184,7 +184,7 @@ output stage extracted and the rest schematic.
        mean under data, which the eye records put up to 12 mV away.
      - medium
      - ``eye25`` prints the held midpoint, each level from its own operating
-       point, and the midpoint under data. The difference is at most 16.5 mV
+       point, and the midpoint under data. The difference is at most 16.2 mV
        (fast, pol = vcc). With the worst static error of 21.9 mV the bias stays
        inside 50 mV under data.
      - Project row ``bias_under_data`` (at most 20 mV).

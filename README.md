@@ -49,9 +49,9 @@ minimum, typical and maximum of each.
 |---|---|---|---|---|
 | `function_tt`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | tt | extracted core |
 | `function`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | all four | extracted core |
-| `swing`, differential swing | at least 1.5 Vppd | 1.629 Vppd | slow | extracted core |
-| `eye`, eye opening over swing | at least 0.70 | 0.834 | fast | extracted core |
-| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.550 V | fast | extracted core |
+| `swing`, differential swing | at least 1.5 Vppd | 1.632 Vppd | slow | extracted core |
+| `eye`, eye opening over swing | at least 0.70 | 0.828 | fast | extracted core |
+| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.551 V | fast | extracted core |
 | `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.407 V | tt | extracted core |
 | `bandwidth`, input to modulator | at least 18 GHz | 19.82 GHz | slow | extracted core |
 | `return_loss`, differential, to 12.5 GHz | at least 10 dB | 18.70 dB | cold | extracted core |
@@ -61,7 +61,7 @@ minimum, typical and maximum of each.
 | `stability`, bias loops | at least 45 deg | 78.3 deg | fast | extracted core |
 | `startup`, settling of every bias current | at most 5 us | 3.53 us | cold | extracted core |
 | `model_agreement`, model eye height against the transistors | at most 10% | 3.6% | fast | model against extracted core |
-| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.926 | fast | extracted core |
+| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.930 | fast | extracted core |
 | `energy` (stretch) | at most 4 pJ/bit | 8.83 pJ/bit | tt | extracted core, missed |
 
 The project adds rows of its own, from the design review:
@@ -69,7 +69,7 @@ The project adds rows of its own, from the design review:
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
 | `peaking`, small-signal gain over its 100 MHz value | at most 3.5 dB | 3.15 dB | fast | extracted core |
-| `bias_under_data`, midpoint under data less the held midpoint | at most 20 mV | 16.5 mV | fast | extracted core |
+| `bias_under_data`, midpoint under data less the held midpoint | at most 20 mV | 16.2 mV | fast | extracted core |
 | `ends_vce_cascode`, codes 0 and 63, rails at 3.2 V, input held | at most 2.0 V | 1.576 V | cold | extracted core |
 | `ends_vce_other`, the same states | at most 1.6 V | 1.385 V | slow | extracted core |
 | `startup_vce_cascode`, three supply orders | at most 2.0 V | 1.858 V | fast | extracted core |
@@ -82,9 +82,11 @@ The project adds rows of its own, from the design review:
 
 The energy row is out of reach for this topology, whose load-rail blocks and
 bias need about twice the 100 mW that 4 pJ/bit allows at 25 Gb/s, and it stays
-printed as unmet. A run of `.ci/run` on a clean clone gave the same figures; it
-took 21 minutes on 8 cores, and its benches and layout steps 81 CPU minutes
-(`make times`). The slow bandwidth is 19.98 GHz with pol = 0 and 19.82 GHz
+printed as unmet. That run of `.ci/run` took 29 minutes on 8 cores, close to the
+30 minutes that CI aims at. Its longest parts are the rows themselves (18
+minutes, mostly `eye25`, `photo`, `bias` and `startup`) and then the planted
+faults (11 minutes), whose slowest is the rerun of `eye25` at four corners for
+the doubled loads. The slow bandwidth is 19.98 GHz with pol = 0 and 19.82 GHz
 with pol = vcc, short of the 20 GHz that we aimed for before drawing, and the
 design review says why.
 
