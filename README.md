@@ -86,7 +86,8 @@ printed as unmet. That run of `.ci/run` took 29 minutes on 8 cores, close to the
 30 minutes that CI aims at. Its longest parts are the rows themselves (18
 minutes, mostly `eye25`, `photo`, `bias` and `startup`) and then the planted
 faults (11 minutes), whose slowest is the rerun of `eye25` at four corners for
-the doubled loads. The slow bandwidth is 19.98 GHz with pol = 0 and 19.82 GHz
+the doubled loads. A second clean-clone run, on the sources with these documents,
+gave the same values in 28 minutes. The slow bandwidth is 19.98 GHz with pol = 0 and 19.82 GHz
 with pol = vcc, short of the 20 GHz that we aimed for before drawing, and the
 design review says why.
 
