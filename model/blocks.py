@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
 sys.path.insert(0, str(BENCH))
 import prbs  # noqa: E402
+from bias import supply_levels  # noqa: E402
 
 DIFFERENCE_V = 0.5          # rail difference of the PRBS benches, cathode on outp
 CODE = 40                   # trim code of the PRBS benches
@@ -28,14 +29,6 @@ LEVEL_WINDOW_S = (0.1e-9, 0.3e-9)   # after each step, 2 to 7 bits as in the pat
 
 class SimulationError(ModelError):
     pass
-
-
-def supply_levels(header):
-    """vdd and vload as the header sets them."""
-    found = [re.findall(rf"(?m)^\.param {name}=(\S+)\s*$", header) for name in ("vdd", "vload")]
-    if any(len(values) != 1 for values in found):
-        raise SimulationError("the header has no single .param vdd and .param vload")
-    return tuple(float(values[0]) for values in found)
 
 
 def preamble(title, header, netlist):

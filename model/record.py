@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 
 sys.path.insert(0, str(blocks.BENCH))
+import bias  # noqa: E402
 import eye  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast", "cold")
@@ -267,6 +268,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RecordError, driver.ModelError) as error:
+    except (RecordError, driver.ModelError, bias.SimulationError) as error:
         print(f"record: {error}", file=sys.stderr)
         sys.exit(1)

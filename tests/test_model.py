@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 import agreement  # noqa: E402
+import bias  # noqa: E402
 import eye  # noqa: E402
 from model import blocks, driver, record  # noqa: E402
 
@@ -187,10 +188,15 @@ def test_complex_columns_pair_up(tmp_path):
     assert found["photo"][3] == pytest.approx(-74.97 + 0.3j)
 
 
-def test_header_levels_must_be_single():
-    assert blocks.supply_levels(".param vdd=2.5\n.param vload=2.7\n") == (2.5, 2.7)
-    with pytest.raises(blocks.SimulationError):
-        blocks.supply_levels(".param vdd=2.5\n")
+def test_decks_take_the_rails_from_the_header():
+    header = ".param vdd=2.375\n.param vload=2.6\n"
+    text = blocks.blocks_deck(header, "/cells.spice")
+    assert "alter vlp dc = 3.1" in text and "alter vln dc = 2.6" in text
+    assert "alter vt4 dc = 2.375" in text
+    with pytest.raises(bias.SimulationError):
+        blocks.blocks_deck(".param vdd=2.375\n", "/cells.spice")
+    with pytest.raises(bias.SimulationError):
+        blocks.eye_deck(".param vload=2.6\n", "/cells.spice", "/stimulus.inc")
 
 
 def test_nrz_takes_unsigned_bits():
