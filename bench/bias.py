@@ -49,6 +49,20 @@ def supply_levels(header):
     return tuple(float(values[0]) for values in found)
 
 
+def preamble(title, header, netlist):
+    """The corner's header, the netlists and the fixture around the driver."""
+    return [
+        f"* {title}",
+        header,
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "ip" / "rouvane.sp"}"',
+        f'.include "{BENCH / "modulator.sp"}"',
+        f'.include "{BENCH / "pad.sp"}"',
+        f'.include "{BENCH / "fixture.inc"}"',
+        "xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane",
+    ]
+
+
 def deck(header, netlist, cases):
     """One ngspice run of several (target, code) cases, each printing its levels.
 
@@ -57,15 +71,7 @@ def deck(header, netlist, cases):
     their sources, and the circuit loads once.
     """
     vdd, vload = supply_levels(header)
-    lines = [
-        "* Rouvane static bias levels",
-        header,
-        f'.include "{netlist}"',
-        f'.include "{ROOT / "ip" / "rouvane.sp"}"',
-        f'.include "{BENCH / "modulator.sp"}"',
-        f'.include "{BENCH / "pad.sp"}"',
-        f'.include "{BENCH / "fixture.inc"}"',
-        "xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane",
+    lines = preamble("Rouvane static bias levels", header, netlist) + [
         "vdata data 0 1",
         "bsourcep sourcep 0 v = vdd - 0.4 + 0.1*v(data)",
         "bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)",

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
 sys.path.insert(0, str(BENCH))
 import prbs  # noqa: E402
-from bias import supply_levels  # noqa: E402
+from bias import preamble, supply_levels  # noqa: E402
 
 DIFFERENCE_V = 0.5          # rail difference of the PRBS benches, cathode on outp
 CODE = 40                   # trim code of the PRBS benches
@@ -29,19 +29,6 @@ LEVEL_WINDOW_S = (0.1e-9, 0.3e-9)   # after each step, 2 to 7 bits as in the pat
 
 class SimulationError(ModelError):
     pass
-
-
-def preamble(title, header, netlist):
-    return [
-        f"* {title}",
-        header,
-        f'.include "{netlist}"',
-        f'.include "{ROOT / "ip" / "rouvane.sp"}"',
-        f'.include "{BENCH / "modulator.sp"}"',
-        f'.include "{BENCH / "pad.sp"}"',
-        f'.include "{BENCH / "fixture.inc"}"',
-        "xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane",
-    ]
 
 
 def rails(vload, reference=None):
