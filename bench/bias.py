@@ -5,6 +5,7 @@ interpolated and rounded, and then that code is run at the row's corner with the
 mismatch seed; at tt that run is the check. Each level comes from its own short transient with the input held, so the
 level servo has settled on that state as it does under data.
 """
+import math
 import os
 import re
 import subprocess
@@ -16,6 +17,8 @@ BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
 TARGETS = (0.3, 0.4, 0.5, -0.3, -0.4, -0.5)
 SEARCH_CODES = (32, 48)
+HELD = {"high": 1, "low": -1}
+GMIN_STEPPING = "Starting dynamic gmin stepping"
 DAC_NODE = "xdut.xtrimdac.dac"
 
 
@@ -63,59 +66,154 @@ def preamble(title, header, netlist):
     ]
 
 
-def deck(header, netlist, cases):
-    """One ngspice run of several (target, code) cases, each printing its levels.
+def settings(target, code, vdd, vload):
+    """Orientation, rails and trim pins of one case."""
+    polarity = 0 if target > 0 else 1
+    return [
+        f"alter vorientation dc = {1 - 2 * polarity}",
+        f"alter vpol dc = {vdd * polarity:g}",
+        f"alter vlp dc = {vload + abs(target) * (1 - polarity):g}",
+        f"alter vln dc = {vload + abs(target) * polarity:g}",
+    ] + [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(6)]
 
-    Reloading the extracted circuit costs about 13 s, against well under a second for a case,
-    so the cases set the rails, the pins, the data and the modulator's orientation by altering
-    their sources, and the circuit loads once.
-    """
-    vdd, vload = supply_levels(header)
-    lines = preamble("Rouvane static bias levels", header, netlist) + [
+
+def sources(title, header, netlist):
+    """The driver in its fixture, fed from the held data."""
+    return preamble(title, header, netlist) + [
         "vdata data 0 1",
         "bsourcep sourcep 0 v = vdd - 0.4 + 0.1*v(data)",
         "bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)",
+    ]
+
+
+def start_deck(header, netlist):
+    """The first search case at both held levels, every node voltage printed to a file each."""
+    vdd, vload = supply_levels(header)
+    lines = sources("Rouvane starting operating points", header, netlist) + [
         ".control",
         "set num_threads=1",
+        *settings(TARGETS[0], SEARCH_CODES[0], vdd, vload),
     ]
-    for number, (target, code) in enumerate(cases):
-        polarity = 0 if target > 0 else 1
-        lines += [
-            f"alter vorientation dc = {1 - 2 * polarity}",
-            f"alter vpol dc = {vdd * polarity:g}",
-            f"alter vlp dc = {vload + abs(target) * (1 - polarity):g}",
-            f"alter vln dc = {vload + abs(target) * polarity:g}",
-        ]
-        lines += [f"alter vt{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(6)]
-        for held, level in ((1, "high"), (-1, "low")):
-            lines += [
-                f"alter vdata dc = {held}",
-                "tran 10p 0.5n 0 10p",
-                "let vdiff = v(outp) - v(outn)",
-                f"meas tran case{number}_{level} avg vdiff from=0.3n to=0.5n",
-            ]
-            if level == "high":
-                lines.append(f"meas tran case{number}_dac avg v({DAC_NODE}) from=0.3n to=0.5n")
+    for level, held in HELD.items():
+        lines += [f"alter vdata dc = {held}", "op", f"print all > start_{level}.txt"]
     return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
 
 
-def simulate(name, header, netlist, cases, folder):
-    """Run the cases; {case: (midpoint of V(outp) - V(outn), DAC node voltage)}."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck(header, netlist, cases))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+def nodesets(text):
+    """.nodeset lines for the node voltages of a printed operating point.
+
+    Each nodeset costs time in the first iterations of every operating point, so the
+    nodes at 0 V (floating metal, the thermal nodes of resistors without self-heating)
+    are left out.
+    """
+    found = re.findall(r"(?m)^([\w.]+) = (\S+)$", text)
+    lines = []
+    for node, value in found:
+        try:
+            volts = float(value)
+        except ValueError:
+            raise SimulationError(f"the starting point has {node} = {value}") from None
+        if not math.isfinite(volts):
+            raise SimulationError(f"the starting point has {node} = {value}")
+        if volts != 0:
+            lines.append(f".nodeset v({node})={value}")
+    if not {"outp", "outn", DAC_NODE} <= {node for node, _ in found}:
+        raise SimulationError("the starting point has no outputs")
+    return lines
+
+
+def deck(header, netlist, cases, level, start):
+    """One ngspice run of several (target, code) cases at one held level, each printing its level.
+
+    Loading the extracted circuit takes as long as several cases, so the cases set the rails,
+    the pins, the data and the modulator's orientation by altering their sources, and the
+    circuit loads once.
+
+    From scratch, an operating point takes over 500 Newton iterations: the plain start runs
+    the HBTs' self-heating into NaN, and gmin stepping follows. From the nodesets of the
+    starting point at the same level it takes about 20, at either polarity, any code and
+    mostly at the other corners too. From the other level's nodesets it often diverges and
+    falls back to gmin stepping, which is why each level has a run of its own. The nodesets
+    hold only the first iterations, so the level is still the circuit's own solution.
+    """
+    vdd, vload = supply_levels(header)
+    lines = sources(f"Rouvane static bias levels, input held {level}", header, netlist) + [
+        f'.include "{start}"',
+        ".option noinit",
+        ".control",
+        "set num_threads=1",
+        f"save outp outn {DAC_NODE}",
+    ]
+    for number, (target, code) in enumerate(cases):
+        lines += settings(target, code, vdd, vload) + [
+            f"alter vdata dc = {HELD[level]}",
+            # Nothing moves after the operating point, so the step may grow to 50 ps.
+            "tran 50p 0.5n 0 50p",
+            "let vdiff = v(outp) - v(outn)",
+            f"meas tran case{number}_{level} avg vdiff from=0.3n to=0.5n",
+        ]
+        if level == "high":
+            lines.append(f"meas tran case{number}_dac avg v({DAC_NODE}) from=0.3n to=0.5n")
+    return "\n".join(lines + ["rusage time", ".endc", ".end", ""])
+
+
+def run(name, text, folder):
+    """Run one deck in folder and return its log; any ngspice error fails."""
+    Path(folder, f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     Path(folder, f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|aborted", log):
         raise SimulationError(f"ngspice failed in {name}; see {name}.log")
+    # ngspice falls back to a transient operating point when the others fail, which
+    # can leave a loop unsettled.
+    if re.search(r"(?i)transient op", log):
+        raise SimulationError(f"an operating point in {name} needed the transient fallback; see {name}.log")
+    return log
+
+
+def starting_points(header, netlist, folder):
+    """Run the starting operating points from scratch; {level: path of its nodeset file}."""
+    for level in HELD:
+        Path(folder, f"start_{level}.txt").unlink(missing_ok=True)
+    run("start", start_deck(header, netlist), folder)
+    paths = {}
+    for level in HELD:
+        printed = Path(folder, f"start_{level}.txt")
+        if not printed.is_file():
+            raise SimulationError(f"the starting run wrote no {printed.name}")
+        paths[level] = Path(folder, f"start_{level}.inc")
+        paths[level].write_text("\n".join(nodesets(printed.read_text())) + "\n")
+    return paths
+
+
+def levels(log, count):
+    """{case: (midpoint of V(outp) - V(outn), DAC node voltage)} from the runs' logs."""
     found = {}
-    for number in range(len(cases)):
-        values = [re.search(rf"(?m)^case{number}_{what}\s+=\s+(\S+)", log) for what in ("high", "low", "dac")]
-        if not all(values):
-            raise SimulationError(f"{name}.log has no levels for case {number}")
-        high, low, dac = (float(value[1]) for value in values)
+    for number in range(count):
+        values = []
+        for what in ("high", "low", "dac"):
+            match = re.search(rf"(?m)^case{number}_{what}\s+=\s+(\S+)", log)
+            try:
+                values.append(float(match[1]))
+            except (TypeError, ValueError):
+                raise SimulationError(f"case {number} has no {what} level") from None
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"case {number} has a level that is not a number")
+        high, low, dac = values
         found[number] = ((high + low) / 2, dac)
     return found
+
+
+def simulate(name, header, netlist, cases, folder, starts):
+    """Run the cases, one run a level; {case: (midpoint of V(outp) - V(outn), DAC node voltage)}."""
+    logs = [run(f"{name}_{level}", deck(header, netlist, cases, level, starts[level]), folder) for level in HELD]
+    return levels("\n".join(logs), len(cases))
+
+
+def fallbacks(folder, name):
+    """How many operating points of a bench step fell back to gmin stepping."""
+    return sum(Path(folder, f"{name}_{level}.log").read_text().count(GMIN_STEPPING) for level in HELD)
 
 
 def reverse(target, vdiff):
@@ -149,19 +247,20 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "")
     header_tt = typical(header_row, typical_corner())
+    starts = starting_points(header_tt, netlist, folder)
 
     # two codes at typical
     search = [(target, code) for target in TARGETS for code in SEARCH_CODES]
-    levels = simulate("search", header_tt, netlist, search, folder)
+    found = simulate("search", header_tt, netlist, search, folder, starts)
     codes = []
     for k, target in enumerate(TARGETS):
-        first, second = (reverse(target, levels[2 * k + j][0]) for j in range(2))
+        first, second = (reverse(target, found[2 * k + j][0]) for j in range(2))
         codes.append(trim_code(target, first, second))
 
     # the codes at the row's corner, with the same seed
     # The typical corner's own run of this sample checks the codes at tt.
     chosen = list(zip(TARGETS, codes))
-    final = simulate("corner", header_tt if corner == "tt" else header_row, netlist, chosen, folder)
+    final = simulate("corner", header_tt if corner == "tt" else header_row, netlist, chosen, folder, starts)
 
     for k, (target, code) in enumerate(chosen):
         at_corner = reverse(target, final[k][0])
@@ -171,6 +270,8 @@ def main():
     error, target = worst_error(TARGETS, [final[k][0] for k in range(len(TARGETS))])
     print(f"error_mv = {error:.6g}")
     print(f"* set by the {target:+.1f} V target")
+    print(f"* operating points from gmin stepping: {fallbacks(folder, 'search')} of {2 * len(search)} in the search, "
+          f"{fallbacks(folder, 'corner')} of {2 * len(chosen)} at {corner}")
     return 0
 
 

@@ -367,15 +367,75 @@ value of -20 log10 abs(Sdd11) from 50 MHz to 12.5 GHz, with Sdd11 taken from the
 differential voltage at the pins behind the 100 ohm source.
 
 The bias is V(cathode) - V(anode) averaged over the one and zero levels. Each
-level comes from its own operating point with the input held, read over a short
-transient. A level read right after a handover carries the other switch's
-self-heating, because the level servo is far slower than the thermal time
-constant. Within one polarity the cases set the rails, the trim pins and the data by
-altering their sources, so the circuit is loaded once a polarity.
-``bias.py`` runs the typical corner at codes 32 and 48, interpolates
-the code that meets each target, checks it at typical and then runs it at the
-row's corner with the same mismatch seed. The error is the worst
+level comes from its own operating point with the input held, as the mean from
+0.3 to 0.5 ns of a short transient. A level read right after a handover carries
+the other switch's self-heating, because the level servo is far slower than the
+thermal time constant. ``bias.py`` runs the typical corner at codes 32 and 48,
+interpolates the code that meets each target, checks it at typical and then runs
+it at the row's corner with the same mismatch seed. The error is the worst
 abs(bias - target) over the six targets.
+
+Nearly all of the bench's time went into those operating points. From scratch,
+ngspice's plain Newton start runs the HBTs' self-heating into NaN and gmin
+stepping takes over, about 530 Newton iterations an operating point against
+about 120 for a 0.5 ns transient at a 10 ps step (hand runs of one case of the
+search at tt, sample 1, with ``rusage all``). So ``bias.py`` first works out the
+first search case from scratch with the input held high and held low, and every
+later operating point starts from the nodesets of the one at its own level,
+which takes about 20 iterations. With one set of nodesets for both levels, taken
+from the middle of the search held high, 8 of the 36 operating points fell back
+to gmin stepping in sample 2 at tt and 21 in sample 4, and from the first search
+case held high, a hand run of sample 4 lost every low level of the search that
+way. So each held level has an ngspice run of its own: the starting run,
+then the search and the check at the row's corner, each at both levels. Within a
+run the cases set the rails, the trim pins and the data by altering their
+sources, so the circuit loads once. The nodesets hold only the first iterations,
+so each level is still the circuit's own solution. The transient lets its step
+grow to 50 ps, since nothing moves after the operating point, and prints no
+initial solution. The bench's output counts the operating points that still fell
+back to gmin stepping, and one that falls back further, to ngspice's transient
+operating point, stops the bench.
+
+We ran the bench before and after this change back to back at each corner, four
+samples each (``signoff sim signoff/rouvane.toml bias --corner CORNER --out
+build/bias_old_CORNER``, then the same with ``build/bias_new_CORNER``). The trim
+codes came out the same in all 16 runs, the DAC node voltages agree to the
+printed 1 uV, and the levels at the row's corner to 4.5 uV (cold), so no error
+moved by more than 4 uV. Over the 16 runs the analysis time fell from 872 to
+240 CPU seconds. The netlist loading, which the analysis time leaves out, now
+happens five times a run instead of twice; with it, the user CPU time of the
+four ``signoff sim`` commands fell from 913 to 322 s. From the typical starting
+points, 1 to 3 of the 12 operating points at slow and 1 in one sample at fast
+still fell back to gmin stepping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row figure before (mV)
+     - Row figure after (mV)
+     - Analysis time before (s)
+     - Analysis time after (s)
+   * - tt
+     - 1.6240
+     - 1.6240
+     - 188.4
+     - 59.0
+   * - cold
+     - 16.0842
+     - 16.0832
+     - 212.6
+     - 51.6
+   * - slow
+     - 21.9310
+     - 21.9310
+     - 247.7
+     - 64.2
+   * - fast
+     - 12.3201
+     - 12.3201
+     - 223.3
+     - 65.5
 
 The bias under data comes from ``midpoint.py``. The held midpoint is the mean
 of V(outp) - V(outn) from 0.3 to 0.5 ns in the two held runs, the same levels

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 import bias
@@ -70,9 +72,10 @@ def test_supply_levels_come_from_the_header():
 
 
 def test_deck_loads_once_and_sets_each_case():
-    text = bias.deck(HEADER, "/cells.spice", [(0.3, 32), (-0.4, 48), (0.5, 1)])
+    text = bias.deck(HEADER, "/cells.spice", [(0.3, 32), (-0.4, 48), (0.5, 1)], "high", "/run/start_high.inc")
     lines = text.splitlines()
     assert "reset" not in lines
+    assert lines.count('.include "/run/start_high.inc"') == 1
     starts = [k for k, line in enumerate(lines) if line.startswith("alter vorientation")]
     assert len(starts) == 3
     positive = "\n".join(lines[starts[0]:starts[1]]) + "\n".join(lines[starts[2]:])
@@ -86,5 +89,95 @@ def test_deck_loads_once_and_sets_each_case():
     # code 48 sets t5 and t4 only, code 1 sets t0 only
     assert "alter vt5 dc = 2.375" in negative and "alter vt4 dc = 2.375" in negative and "alter vt0 dc = 0" in negative
     assert "alter vt0 dc = 2.375" in positive and "alter vt5 dc = 0" in positive
+    # every case holds the input high and runs its own transient
+    assert text.count("alter vdata dc = 1\n") == 3 and text.count("\ntran ") == 3 and "vdata dc = -1" not in text
     # each case keeps its own number
-    assert "case1_high" in negative and "case2_low" in positive and "case0_dac" in positive
+    assert "case1_high" in negative and "case2_high" in positive and "case0_dac" in positive
+
+
+def test_the_low_deck_reads_no_dac_node():
+    text = bias.deck(HEADER, "/cells.spice", [(0.3, 32), (-0.4, 48)], "low", "/run/start_low.inc")
+    assert text.count("alter vdata dc = -1\n") == 2 and "vdata dc = 1\n" not in text
+    assert "case1_low" in text and "_high" not in text and "_dac" not in text
+    assert '.include "/run/start_low.inc"' in text
+
+
+def test_start_deck_prints_both_levels_of_the_first_search_case():
+    text = bias.start_deck(HEADER, "/cells.spice")
+    assert "alter vlp dc = 2.9" in text and "alter vln dc = 2.6" in text and "alter vt5 dc = 2.375" in text
+    high, low = text.index("alter vdata dc = 1\nop\nprint all > start_high.txt"), text.index("alter vdata dc = -1\nop\nprint all > start_low.txt")
+    assert high < low
+    assert ".nodeset" not in text
+
+
+PRINTED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+data = 1.0000000000e+00
+outn = 1.7404100000e+00
+outp = 2.8790000000e+00
+xdut.xtrimdac.dac = 5.2548250880e-01
+xdut.xinbuf.net_15_82_11_025 = 0.0000000000e+00
+vcc#branch = -3.1000000000e-02
+Total analysis time (seconds) = 1.2
+"""
+
+
+def test_nodesets_from_a_printed_operating_point():
+    lines = bias.nodesets(PRINTED)
+    assert lines == [
+        ".nodeset v(data)=1.0000000000e+00",
+        ".nodeset v(outn)=1.7404100000e+00",
+        ".nodeset v(outp)=2.8790000000e+00",
+        ".nodeset v(xdut.xtrimdac.dac)=5.2548250880e-01",
+    ]
+
+
+@pytest.mark.parametrize("broken", [
+    PRINTED.replace("outp = 2.8790000000e+00\n", ""),
+    PRINTED.replace("outp = 2.8790000000e+00", "outp = nan"),
+    PRINTED.replace("outp = 2.8790000000e+00", "outp = 2.87.9"),
+    "",
+])
+def test_a_missing_or_garbled_starting_point_fails(broken):
+    with pytest.raises(bias.SimulationError):
+        bias.nodesets(broken)
+
+
+LEVELS = """case0_high          =  1.200000e+00 from=  3.000000e-10 to=  5.000000e-10
+case0_dac           =  5.000000e-01 from=  3.000000e-10 to=  5.000000e-10
+case1_high          =  4.000000e-01 from=  3.000000e-10 to=  5.000000e-10
+case1_dac           =  8.200000e-01 from=  3.000000e-10 to=  5.000000e-10
+case0_low           =  -4.000000e-01 from=  3.000000e-10 to=  5.000000e-10
+case1_low           =  -1.300000e+00 from=  3.000000e-10 to=  5.000000e-10
+"""
+
+
+def test_levels_are_the_midpoint_of_the_held_levels():
+    found = bias.levels(LEVELS, 2)
+    assert found[0] == (pytest.approx(0.4), pytest.approx(0.5))
+    assert found[1] == (pytest.approx(-0.45), pytest.approx(0.82))
+
+
+@pytest.mark.parametrize("broken", [
+    LEVELS.replace("case1_low ", "case9_low "),
+    LEVELS.replace("-1.300000e+00", "nan"),
+    LEVELS.replace("-1.300000e+00", "failed"),
+    LEVELS.replace("case0_dac ", "case0_gain "),
+])
+def test_a_missing_or_garbled_level_fails(broken):
+    with pytest.raises(bias.SimulationError):
+        bias.levels(broken, 2)
+
+
+def test_a_transient_operating_point_fails_the_run(tmp_path, monkeypatch):
+    log = "Note: Starting dynamic gmin stepping\nNote: Transient op started\ncase0_high = 1.2\n"
+    done = subprocess.CompletedProcess([], 0, stdout=log, stderr="")
+    monkeypatch.setattr(bias.subprocess, "run", lambda *args, **kwargs: done)
+    with pytest.raises(bias.SimulationError):
+        bias.run("search_high", "* deck\n", tmp_path)
+    assert (tmp_path / "search_high.log").read_text() == log
+
+
+def test_fallbacks_count_both_levels(tmp_path):
+    (tmp_path / "corner_high.log").write_text(f"{bias.GMIN_STEPPING}\n")
+    (tmp_path / "corner_low.log").write_text(f"x\n{bias.GMIN_STEPPING}\n{bias.GMIN_STEPPING}\n")
+    assert bias.fallbacks(tmp_path, "corner") == 3
