@@ -3,9 +3,9 @@ CONFIG := signoff/rouvane.toml
 PYTHON := python3
 BUILD := build/signoff/rouvane
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-LAYOUTS := outstage predriver inbuf
+LAYOUTS := outstage predriver inbuf decoupling
 
-.PHONY: eye check test layout pictures curves model signoff pending stimulus times crossings clean
+.PHONY: eye check test layout pictures curves model signoff pending stimulus times crossings interconnect clean
 
 # The main job: the 25 Gb/s eye at the typical corner, with its plot
 eye:
@@ -92,6 +92,20 @@ crossings: $(CROSSING_RUNS)
 build/crossings/%.log: | layout
 	@mkdir -p build/crossings
 	signoff sim $(CROSSING_CONFIG) $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1 || (tail -n 5 $@; exit 1)
+
+# Interconnect between each output pad and the modulator, outside the sign-off
+# (make -j8 interconnect). A point is CORNER_INTERCONNECT_SERIES in pH: the
+# series coil is kept at 225 pH or retuned so that the two add up to 225 pH,
+# down to 25 pH. A run that fails is recorded in the table, not stopped.
+INTERCONNECT_POINTS := 0_225 100_225 100_125 200_225 200_25 300_225 300_25
+INTERCONNECT_RUNS := $(foreach corner,slow fast,$(INTERCONNECT_POINTS:%=build/interconnect/$(corner)_%.log))
+
+interconnect: $(INTERCONNECT_RUNS)
+	$(PYTHON) bench/interconnect.py build/interconnect doc/interconnect.rst
+
+build/interconnect/%.log: | layout
+	@mkdir -p build/interconnect
+	-signoff sim $(CONFIG) eye25 ac --corner $(word 1,$(subst _, ,$*)) --at interconnect=$(word 2,$(subst _, ,$*))p --at series=$(word 3,$(subst _, ,$*))p --out build/interconnect/$* > $@ 2>&1
 
 # Generated bench inputs, committed with their generators
 stimulus:

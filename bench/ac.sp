@@ -4,7 +4,7 @@ Rouvane small-signal bandwidth, tail current and cascode bias resistance, both p
 .include pad.sp
 .include fixture.inc
 
-xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane
+xdut inp inn outp outn vlp vln vcc 0 vref t5 t4 t3 t2 t1 t0 pol rouvane series={series}
 
 * 50 ohm source, 1 V differential, balanced unless held
 .param held=0
@@ -23,7 +23,7 @@ foreach polarity 0 1
 
   * bandwidth
   ac dec 50 100meg 60g
-  let gain = mag(v(outp) - v(outn))
+  let gain = mag(v(modulatorp) - v(modulatorn))
   meas ac gain_low find gain at=100meg
   let relative = gain/gain_low
   meas ac bw_hz when relative=0.70711 fall=1

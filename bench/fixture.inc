@@ -5,11 +5,12 @@
 * The anode rail is vload and the cathode rail sits the rail difference above it.
 .param vload=2.7 difference=0.5 polarity=0 code=40 photo=1
 
-* supplies and reference
-vcc vcc 0 {vdd}
+* supplies behind the package, and the reference
+vcc vccsupply 0 {vdd}
 vref vref 0 0.5
-vlp vlp 0 {vload + difference*(1 - polarity)}
-vln vln 0 {vload + difference*polarity}
+vlp vlpsupply 0 {vload + difference*(1 - polarity)}
+vln vlnsupply 0 {vload + difference*polarity}
+.include package.inc
 
 * static pins
 vpol pol 0 {vdd*polarity}
@@ -27,8 +28,14 @@ xpadinp inp vcc 0 pad
 xpadinn inn vcc 0 pad
 
 * modulator behind its pads, each clamped to its own load rail
+* The interconnect from each pad to the modulator is zero in the sign-off. The
+* interconnect sweep sets it, and passes the retuned series coil to the decks
+* that take it.
+.param interconnect=0 series=225p
 xpadoutp outp vlp 0 pad
 xpadoutn outn vln 0 pad
+linterconnectp outp modulatorp {interconnect}
+linterconnectn outn modulatorn {interconnect}
 vorientation orientation 0 {1 - 2*polarity}
 vlight light 0 {photo}
-xmodulator outp outn orientation light modulator
+xmodulator modulatorp modulatorn orientation light modulator

@@ -15,8 +15,8 @@ vln vln 0 {vload}
 * peaking coils, pads and modulator, as in ip/rouvane.sp
 xshuntp vlp loadp 0 coil l=20p
 xshuntn vln loadn 0 coil l=20p
-xseriesp corep outp 0 coil l=350p
-xseriesn coren outn 0 coil l=350p
+xseriesp corep outp 0 coil l=225p
+xseriesn coren outn 0 coil l=225p
 xpadp outp vlp 0 pad
 xpadn outn vln 0 pad
 vorientation orientation 0 1

@@ -9,11 +9,12 @@ Rouvane power-up with the input held, three supply orders
 .param rails_at={order == 2 ? 5u : 1n}
 .param core_at={order == 1 ? 5u : 1n}
 
-* supplies and reference
-vcc vcc 0 pwl(0 0 {core_at} 0 {core_at + 1u} {vdd})
+* supplies behind the package, and the reference
+vcc vccsupply 0 pwl(0 0 {core_at} 0 {core_at + 1u} {vdd})
 vref vref 0 pwl(0 0 {core_at} 0 {core_at + 1u} 0.5)
-vlp vlp 0 pwl(0 0 {rails_at} 0 {rails_at + 1u} {vload + 0.5})
-vln vln 0 pwl(0 0 {rails_at} 0 {rails_at + 1u} {vload})
+vlp vlpsupply 0 pwl(0 0 {rails_at} 0 {rails_at + 1u} {vload + 0.5})
+vln vlnsupply 0 pwl(0 0 {rails_at} 0 {rails_at + 1u} {vload})
+.include package.inc
 
 * static pins follow vcc, trim code 40, pol = 0
 bpol pol 0 v = 0

@@ -18,11 +18,12 @@ xpredriver bufp bufn basep basen vcc 0 nbias servo predriver
 xoutstage corep coren loadp loadn basep basen casbp casbn casp casn tail 0 outstage
 xshuntp vlp loadp 0 coil l=20p
 xshuntn vln loadn 0 coil l=20p
-xseriesp corep outp 0 coil l=350p
-xseriesn coren outn 0 coil l=350p
+xseriesp corep outp 0 coil l=225p
+xseriesn coren outn 0 coil l=225p
 xcasbiasp vlp casbp nbias 0 casbias
 xcasbiasn vln casbn nbias 0 casbias
 xtrimdac casp casn pol t5 t4 t3 t2 t1 t0 tbias trimsense trimref nbias vref vcc 0 trimdac
+xdecoupling vlp vln vcc 0 decoupling
 xbias vcc 0 vref nbias refsense servoref bias
 xrefamp vref refsense_loop nbias vcc 0 biasamp
 xtrimamp trimref trimsense_loop tbias vcc 0 biasamp

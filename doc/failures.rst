@@ -249,3 +249,62 @@ directory: '/tmp/bondpad_code_pre.py'". The library writes and deletes fixed
 file names in the temporary folder as it loads, so the two imports raced, and a
 fault whose build fails is no catch. Each layout build now gets a temporary
 folder of its own through ``TMPDIR``.
+
+Decoupling MIM area over the kit's recommended limit
+----------------------------------------------------
+
+The first decoupling cell held 590 pF across the load rails (24 MIMs undamped,
+48 behind a 1.5 ohm rppd) with 16 pF from each rail and 33 pF from vcc to
+ground. Behind the package it held the rail ripple to 37.9 mV at fast (one
+``signoff sim`` of ``eye25`` on its schematic), but its drawing failed DRC on
+MIM.gR, with a marker on each of its 80 MIMs. The rule recommends at most
+174,800 um2 of MIM on a whole chip, and the cell alone held 438,080 um2. The
+other leaf blocks already hold about 50,000 um2, so the cell now stops at 21
+MIMs (115,000 um2, 152 pF across the rails), and the ``rail_ripple`` row is
+missed (see the next note).
+
+Rail ripple with gate-oxide capacitors
+--------------------------------------
+
+To get more capacitance than the MIM budget allows, we put hv NMOS gate
+capacitors from each rail to ground beside a 165 pF MIM bank, in hand runs of
+``eye25`` at fast with pol = 0. Each device of the kit's hv NMOS model carries
+about 35 ohm of gate resistance whatever its size (a 170 x 8 um device is
+6.3 pF behind 70 ohm), so a bank decouples only with many devices. 25 devices of
+300 x 12 um a rail (412 pF behind about 3 ohm) left 58.9 mV, one device of 62
+fingers a rail had about 36 ohm and left 150 mV, and 62 devices of
+170 x 8 um a rail (386 pF) gave 47.7 mV, under the 50 mV of ``rail_ripple``.
+Those 124 devices took the analysis time of that run from 104 to 165 s, and
+every transient of the sign-off would grow alike, which CI's 30 minutes cannot
+hold. The cell keeps its MIMs alone. The best splits of the 21 MIMs left 96 to
+98 mV in hand runs, and the drawn cell (6 undamped, 12 behind 3 ohm) 91.7 mV in a
+``signoff sim`` of ``eye25`` at fast. The row stays open with the three
+attempts in ``signoff/pending``.
+
+Eye margin at fast behind the package
+-------------------------------------
+
+Behind the package the fast eye ratio was 0.807 (``signoff sim`` of ``eye25``
+at fast), against the 0.85 of ``eye_margin``. The pattern's first post-cursor
+was -0.14 of the main cursor, an overshoot of 16% at the modulator from the
+series coil with the 26 ohm loads of the fast corner, while slow showed none.
+Hand runs at fast with pol = 0 tried each fix the plan named. A resistor across
+each series coil did nothing at 200 or 150 ohm and cleared the overshoot at
+120 ohm, but cost 2.2 GHz at slow with an rsil's slow value. Series resistance
+(5 to 15 ohm) moved the fast eye to 0.82 to 0.87 for 1.2 to 3.2 GHz at slow.
+Larger shunt coils (60 and 100 pH) lifted slow by 0.15 to 0.3 GHz but lowered
+the fast eye by 0.02, and larger input coils lowered the slow bandwidth. A
+shorter series coil was the cheapest: 250 pH gave 0.858 and 225 pH 0.870 at
+fast. The slow bandwidth that it gave up comes partly back from a larger
+degeneration MIM in the input buffer (24 um, 860 fF), which peaks the small
+signal at slow by 2 dB but leaves the limited large-signal eye alone. The
+series coil is now 225 pH. The larger MIM first failed TM1.b in the input
+buffer's drawing; the TopMetal1 strap now fills the gap over the plate, and the
+vtt via stands 0.1 um further out.
+
+A new cell missing from a command bench
+---------------------------------------
+
+The first ``bias`` run with the decoupling cell stopped with "unknown subckt
+decoupling", because a command bench gets only the cells named in its own
+``cell`` list. The ``bias`` and ``model`` benches now name it.

@@ -18,7 +18,7 @@ xpairn outp inn emitn gnd npn13G2 Nx=3
 
 * Emitter degeneration
 xdegres emitp emitn gnd rsil w=2u l=7u $ 29 ohm sets a gain of 2.1
-xdegcap emitp emitn cap_cmim w=20u l=20u $ 600 fF, 1 dB of peaking at slow
+xdegcap emitp emitn cap_cmim w=24u l=24u $ 860 fF, 2 dB of peaking at slow, for the bandwidth that the damped output gives up
 
 * Loads
 xloadp vcc outp gnd rsil w=3u l=30u $ 73 ohm, 0.28 V drop at the sink current

@@ -1,5 +1,5 @@
 * Rouvane top level: leaf blocks and peaking coils, wiring only
-.subckt rouvane inp inn outp outn vlp vln vcc gnd vref t5 t4 t3 t2 t1 t0 pol
+.subckt rouvane inp inn outp outn vlp vln vcc gnd vref t5 t4 t3 t2 t1 t0 pol series=225p
 
 * input coils and pad route
 * Each coil splits the pad's capacitance from the buffer's, which lifts the
@@ -17,8 +17,10 @@ xoutstage corep coren loadp loadn basep basen casbp casbn casp casn tail gnd out
 * peaking coils
 xshuntp vlp loadp gnd coil l=20p
 xshuntn vln loadn gnd coil l=20p
-xseriesp corep outp gnd coil l=350p
-xseriesn coren outn gnd coil l=350p
+* The series coil and the interconnect to the modulator add, so a bench with
+* interconnect passes a smaller series coil.
+xseriesp corep outp gnd coil l={series}
+xseriesn coren outn gnd coil l={series}
 
 * cascode bases
 xcasbiasp vlp casbp nbias gnd casbias
@@ -26,6 +28,9 @@ xcasbiasn vln casbn nbias gnd casbias
 
 * bias trim
 xtrimdac casp casn pol t5 t4 t3 t2 t1 t0 tbias trimsense trimref nbias vref vcc gnd trimdac
+
+* supply decoupling
+xdecoupling vlp vln vcc gnd decoupling
 
 * bias loops
 xbias vcc gnd vref nbias refsense servoref bias

@@ -16,7 +16,7 @@ VTT_BOTTOM = {"w": "1u", "l": "32u"}            # xvttbottom (rppd)
 VTT_DECOUPLE = {"w": "45u", "l": "45u"}         # xvttdecouple (cmim)
 PAIR = {"Nx": 3}                                # xpairp, xpairn (npn13G2)
 DEGENERATION_RES = {"w": "2u", "l": "7u"}       # xdegres (rsil)
-DEGENERATION_CAP = {"w": "20u", "l": "20u"}     # xdegcap (cmim)
+DEGENERATION_CAP = {"w": "24u", "l": "24u"}     # xdegcap (cmim)
 LOAD = {"w": "3u", "l": "30u"}                  # xloadp, xloadn (rsil)
 SINK = {"w": "160u", "l": "0.5u", "ng": 4}      # xsinkp, xsinkn (nmosHV)
 SINK_RES = {"w": "8u", "l": "143u"}             # xsinkresp, xsinkresn (rsil)
@@ -189,6 +189,9 @@ def build(path):
     tap = d.via("Metal3", "TopMetal1", emitter.center().x, tap_y, 2, 2, 1)
     d.box("TopMetal1", tap.left, tap.bottom, degcap_x + 2.6, tap.top)
     d.box("TopMetal1", degcap_x + 0.6, degcap_side / 2 - 2.0, degcap_x + 2.6, tap.top)
+    # Fill the gap between the tap strap and the plate's top edge, a notch under TM1.b
+    plate = max(degcap.shapes("TopMetal1"), key=lambda b: b.area())
+    d.box("TopMetal1", plate.left, plate.top - 1.0, plate.right, tap.bottom)
     tap = d.via("Metal3", "Metal5", emitter.center().x, tap_y, 2, 2, -1)
     d.box("Metal5", tap.left, tap.bottom, degcap_box.left + 1.0, tap.top)
     d.box("Metal5", degcap_box.left, tap.bottom, degcap_box.left + 2.0, degcap_box.bottom + 1.0)
@@ -289,7 +292,7 @@ def build(path):
     right_edge = sinkres[0].bbox().right + 0.5
 
     # vtt MIM right of the degeneration MIM, its top plate reached on TopMetal1
-    vtt_via_x = degcap_box.right + 2.0
+    vtt_via_x = degcap_box.right + 2.1
     d.via("Metal4", "TopMetal1", vtt_via_x, 0.0, 4, 4, 1, 2, 2)
     vtt_cap_x = vtt_via_x + 2.065
     vtt_cap = d.device("cmim", VTT_DECOUPLE, vtt_cap_x, -vtt_side / 2, R0, 1)

@@ -1,0 +1,7 @@
+* Package: each supply pin fed from its source through a bump and trace
+lpackagevcc vccsupply vccpackage 0.5n
+rpackagevcc vccpackage vcc 0.1
+lpackagevlp vlpsupply vlppackage 0.5n
+rpackagevlp vlppackage vlp 0.1
+lpackagevln vlnsupply vlnpackage 0.5n
+rpackagevln vlnpackage vln 0.1
