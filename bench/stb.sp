@@ -18,8 +18,8 @@ xpredriver bufp bufn basep basen vcc 0 nbias servo predriver
 xoutstage corep coren loadp loadn basep basen casbp casbn casp casn tail 0 outstage
 xshuntp vlp loadp 0 coil l=20p
 xshuntn vln loadn 0 coil l=20p
-xseriesp corep outp 0 coil l=225p
-xseriesn coren outn 0 coil l=225p
+xseriesp corep outp 0 coil l={series}
+xseriesn coren outn 0 coil l={series}
 xcasbiasp vlp casbp nbias 0 casbias
 xcasbiasn vln casbn nbias 0 casbias
 xtrimdac casp casn pol t5 t4 t3 t2 t1 t0 tbias trimsense trimref nbias vref vcc 0 trimdac

@@ -4,9 +4,10 @@ Benches
 Every bench is a plain ngspice deck in ``bench/`` that ``signoff`` runs at the
 four corners of ``signoff/rouvane.limits.toml``. The decks instantiate the top
 level ``rouvane`` as ``xdut`` and share one fixture, ``bench/fixture.inc``: the
-supplies, the static pins, a pad model on each input and on each modulator pin,
-and the modulator model. The anode-side rail is ``vload`` and the cathode-side
-rail sits the rail difference above it, 0.5 V unless a bench sets another.
+supplies behind a package, the static pins, a pad model on each input and on
+each modulator pin, and the modulator model. The anode-side rail is ``vload``
+and the cathode-side rail sits the rail difference above it, 0.5 V unless a
+bench sets another.
 
 Fixtures
 --------
@@ -24,6 +25,15 @@ Fixtures
      - 50 fF to ground for an 80 um TopMetal2 pad, with the kit's
        ``diodevdd_2kv`` and ``diodevss_2kv``. An input pad clamps to vcc, a
        modulator pad to its own load rail.
+   * - package (``package.inc``)
+     - 0.5 nH and 0.1 ohm from each source to the ``vcc``, ``vlp`` and ``vln``
+       pins. Every bench with the modulator feeds the supplies through it, and
+       so does ``startup``. Power is taken at the sources.
+   * - interconnect
+     - An inductor from each modulator pad to the modulator, ``interconnect``,
+       zero in the sign-off. ``eye25`` and ``ac`` measure at the modulator and
+       pass ``series`` to the top level, so that the interconnect sweep can
+       retune the series coil.
    * - source
      - 50 ohm a side, PRBS7 from ``prbs25.inc`` or ``prbs32.inc`` (made by
        ``prbs.py`` from a fixed seed) with 12 ps 20 to 80% edges, 200 mVppd into
@@ -45,7 +55,10 @@ Benches and figures
        own operating points.
      - ``bit_errors``, ``swing_vppd``, ``eye_ratio``, ``vce_cascode_max``,
        ``vce_other_max``, ``held_midpoint_v``, ``data_midpoint_v``,
-       ``bias_shift_mv``, each printed for both polarities
+       ``bias_shift_mv``, ``rail_ripple_mv`` (peak to peak of ``vlp - vln`` at
+       the pins over the last pattern period), ``rail_max_v`` (the highest
+       voltage on either rail pin over the run), each printed for both
+       polarities
    * - ``eye32``
      - The same holds, then one PRBS7 period at 32 Gb/s (132 bits), pol = 0.
      - ``eye_ratio``
@@ -158,11 +171,11 @@ datasheet includes, and the model's curves in ``doc/``.
 Drawn blocks
 ------------
 
-The output stage, the predriver and the input buffer are drawn by the scripts
-in ``layout/`` (``make layout`` writes their GDS under ``build/gds``). Every
-bench of ``signoff/rouvane.toml`` simulates their extracted netlists, with
-capacitance only, while ``casbias``, ``trimdac``, ``bias``, ``biasamp`` and the
-coil models stay schematic. Each drawn block also has a configuration of its
+The output stage, the predriver, the input buffer and the supply decoupling are
+drawn by the scripts in ``layout/`` (``make layout`` writes their GDS under
+``build/gds``). Every bench of ``signoff/rouvane.toml`` simulates their
+extracted netlists, with capacitance only, while ``casbias``, ``trimdac``,
+``bias``, ``biasamp`` and the coil models stay schematic. Each drawn block also has a configuration of its
 own, which runs the kit's DRC, LVS and extraction and one bench on the block
 alone, loaded by its next stage.
 
@@ -177,7 +190,7 @@ alone, loaded by its next stage.
        holding the tail node at 0.35 V, cascode bases 0.75 V under their
        rails, 0.4 mA keep-alive sinks, and the coils, pads and modulator of the
        top level.
-     - ``bandwidth``, switch bases to the modulator, at least 21.7 GHz
+     - ``bandwidth``, switch bases to the modulator, at least 21.8 GHz
    * - ``signoff/predriver.toml``
      - ``predriver_ac``: driven through the input buffer's rsil loads, loaded by
        the output stage with its cascodes on bench rails.
@@ -186,14 +199,20 @@ alone, loaded by its next stage.
      - ``inbuf_s11``: 50 ohm a side, the pad models and 15 fF of pad route on
        each input, the predriver as its load, and no input coil.
      - ``inbuf_return_loss``, at least 10 dB
+   * - ``signoff/decoupling.toml``
+     - ``decoupling_ac``: the cell behind the package, the rails 0.5 V apart,
+       1 V of AC across them at 10 MHz, and the capacitance from the current
+       into its ``vlp`` port.
+     - ``rail_capacitance``, at least 125 pF
 
 ``signoff/outstage.toml`` also plants a fault from ``tests/faults/``: a copy of
 the output stage's layout script without one via stack between a switch
 collector and its cascode emitter, which LVS must reject.
 
-The output stage's limit is its own bandwidth scaled by 18 / 19.8, the ratio of
-the driver's limit to the driver's extracted bandwidth at slow, so a stage that
-loses more than that share would take the driver under 18 GHz. The predriver's
+The output stage's limit is its own bandwidth scaled by 18 / 18.9, the ratio of
+the driver's limit to the driver's extracted bandwidth at slow behind the
+package, so a stage that loses more than that share would take the driver under
+18 GHz. It was 21.7 GHz with the 350 pH series coil, and it is now 21.8 GHz. The predriver's
 limit is what its bench gave at slow with the schematic's wiring estimates, the
 state in which the driver met its rows.
 
@@ -213,6 +232,21 @@ on it: with 1 ns of each hold, ``bias_shift_mv`` at fast went from 16.5 to
 and photocurrent are source voltages rather than parameters, so ``bias`` and
 ``photo`` change them without reloading the circuit, which takes about 13 s
 with the extracted core.
+
+Interconnect sweep
+------------------
+
+The modulator sits on another chip, so a bond or bump adds inductance between
+each modulator pad and the modulator. ``make -j8 interconnect`` runs ``eye25``
+and ``ac`` at slow and fast for 0, 100, 200 and 300 pH a side, once with the
+series coil kept at 225 pH and once retuned so that the two add up to 225 pH
+(25 pH at the least). ``bench/interconnect.py`` reads the worst value of each
+row from each point's ``values.csv`` and writes ``doc/interconnect.rst``,
+failed runs and missed rows included. The sweep is outside the sign-off, and
+the rows at the slow and fast corners stand for it, since the eye is narrowest
+at fast and the bandwidth least at slow.
+
+.. include:: interconnect.rst
 
 Crossed corners
 ---------------

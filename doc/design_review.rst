@@ -208,6 +208,94 @@ output stage extracted and the rest schematic.
        error.
      - ``[[fault]]`` entry ``pol_swapped`` on ``bias``.
 
+Hard block behind a package
+---------------------------
+
+The signed-off driver was measured again before the hard block was planned, and
+the plan was then read by a reviewer who had no part in it. These are the
+faults that held, B1 to B6, and one that the drawing of the decoupling cell
+found, B7. Figures come from the sign-off run of the README, with every row
+behind the package.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - Each load rail carries its own side's current, a 29 mA square wave at
+       the bit rate, and every bench fed the rails from ideal sources. With
+       100 pH and 50 mohm on each rail and no decoupling, ``eye25`` at fast
+       gave an eye ratio of 0.68 and the rails rang by 0.5 V.
+     - high
+     - ``bench/package.inc`` feeds ``vcc``, ``vlp`` and ``vln`` through 0.5 nH
+       and 0.1 ohm in every bench with the modulator and in ``startup``. The
+       drawn ``decoupling`` cell holds 152 pF across the rails, 98 pF of it
+       behind 3 ohm of rppd, and 8 pF from each rail and from vcc to ground.
+     - Every row of ``signoff/rouvane.toml`` behind the package. Project row
+       ``rail_ripple`` (at most 50 mV) is missed, @RIPPLE@ mV at worst
+       (@RIPPLE_AT@), and stands in ``signoff/pending`` (see B7). The rails
+       reach @RAILMAX@ V at most, and the Vce rows hold (@VCE_CASCODE@ V on a
+       cascode, @VCE_OTHER@ V on any other npn13G2).
+   * - B2
+     - With 300 pH between each output pad and the modulator the fast eye was
+       0.69, and the datasheet stated no interconnect.
+     - medium
+     - Benches measure at the modulator behind an ``interconnect`` inductor,
+       zero in the sign-off. ``make -j8 interconnect`` sweeps it from 0 to
+       300 pH at slow and fast, with the series coil kept or retuned.
+     - The sweep's table in ``doc/benches.rst`` and the range in the
+       datasheet.
+   * - B3
+     - A four-level eye over its spacing is about 1 - 3 (1 - r), and the fast
+       eye ratio r was 0.83, set by lone-bit overshoot from the series coil
+       with the low loads of the fast corner.
+     - high
+     - The series coil is 225 pH (from 350), and the input buffer's
+       degeneration MIM 860 fF (from 600), which buys back at slow, in the small
+       signal, what the shorter coil gives up. ``doc/failures.rst`` lists what
+       else was tried.
+     - Project row ``eye_margin`` (at least 0.85), @EYE@ at worst
+       (@EYE_AT@); ``bandwidth`` @BW@ GHz at slow; ``peaking`` @PEAK@ dB.
+   * - B4
+     - The level mismatch of a two-lane stage falls to about 0.94 at slow and
+       cold with a 0.5 V or 0.3 V bias.
+     - medium
+     - Belongs to the four-level variant, which is not built yet.
+     - None yet.
+   * - B5
+     - ``casbias`` at a fifth of its current cannot meet its 300 ohm row.
+     - medium
+     - The 3.4 mA sink stays.
+     - ``casbias_resistance`` and ``casbias_resistance_n``, @CASBIAS@ ohm at
+       worst.
+   * - B6
+     - CI took 25 of its 30 minutes, and ``bias`` alone 43 CPU minutes.
+     - medium
+     - ``bias`` starts every operating point but the first of each held level
+       from the nodesets of that level, so each takes about 20 Newton
+       iterations instead of about 530, with the same codes and figures to a
+       few microvolts. The new block configuration stays under 2 CPU minutes.
+     - ``make times`` after the sign-off run: ``bias`` @BIASCPU@ CPU minutes
+       over its 16 runs, ``decoupling`` @DECCPU@ s, CI @CIMIN@ minutes.
+   * - B7
+     - The kit recommends at most 174,800 um2 of MIM on a whole chip, and the
+       other leaf blocks hold about 50,000 um2. A MIM bank that holds the
+       ripple under 50 mV (590 pF, 438,080 um2) fails DRC on MIM.gR, and hv
+       NMOS gate capacitors, each with about 35 ohm of gate resistance in the
+       kit's model, need about 120 devices, which cost 59% more CPU in every
+       transient.
+     - medium
+     - The decoupling cell keeps 21 MIMs (115,000 um2), and the ripple row is
+       printed as missed with its three attempts. A transmitter chip that
+       needs less ripple must add decoupling across the rails in its package.
+     - ``rail_ripple``, ``signoff/pending``; DRC of
+       ``signoff/decoupling.toml``.
+
 Matching
 --------
 

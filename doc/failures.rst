@@ -308,3 +308,15 @@ A new cell missing from a command bench
 The first ``bias`` run with the decoupling cell stopped with "unknown subckt
 decoupling", because a command bench gets only the cells named in its own
 ``cell`` list. The ``bias`` and ``model`` benches now name it.
+
+Swing at slow after the shorter series coil
+-------------------------------------------
+
+With the 225 pH series coil and the package, the slow swing fell from 1.632 to
+1.534 Vppd with pol = vcc (``signoff sim`` of ``eye25`` at slow), 2% over the
+1.5 Vppd of the specification. Less peaking leaves the level at the eye centre
+a little short of its settled value at slow, where the loads are highest, and
+hand runs with other splits of the decoupling cell moved it by less than
+5 mV, so the rail ripple is not the cause. The tail rsil is now 5% shorter
+(64.8 um, 11.55 ohm), so I x RL is 1.0 V, and a hand run gave 1.627 Vppd at slow
+with pol = vcc, with the fast eye ratio unchanged at 0.87.

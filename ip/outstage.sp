@@ -2,7 +2,7 @@
 .subckt outstage corep coren loadp loadn basep basen casbp casbn casp casn tail gnd
 
 * switching pair, basep pulls coren down
-xswp casn basep tail gnd npn13G2 Nx=10           $ peak fT near 20 mA, the tail runs 22 to 36 mA
+xswp casn basep tail gnd npn13G2 Nx=10           $ peak fT near 20 mA, the tail runs 23 to 38 mA
 xswn casp basen tail gnd npn13G2 Nx=10
 
 * cascodes
@@ -15,10 +15,10 @@ xcasn coren casbn casn gnd npn13G2 Nx=10
 xbleedp casp gnd gnd rppd w=0.5u l=19u             $ 10 kohm, 90 to 160 uA, equal on both sides
 xbleedn casn gnd gnd rppd w=0.5u l=19u
 
-* tail, 0.35 V at T over 12.16 ohm gives 28.8 mA at typical
-xtail tail gnd gnd rsil w=40u l=68.2u             $ RL/2.714, wide for 36 mA at the fast corner
+* tail, 0.35 V at T over 11.55 ohm gives 30.3 mA at typical
+xtail tail gnd gnd rsil w=40u l=64.8u             $ RL/2.857, wide for 38 mA at the fast corner
 
-* loads, 32.75 ohm plus 0.25 ohm of shunt coil makes RL = 33 ohm, I x RL = 0.95 V
+* loads, 32.75 ohm plus 0.25 ohm of shunt coil makes RL = 33 ohm, I x RL = 1.0 V
 xloadp loadp corep gnd rsil w=16u l=73.6u        $ 16 um holds about 47 contacts for the 15 mA mean
 xloadn loadn coren gnd rsil w=16u l=73.6u
 .ends outstage

@@ -12,14 +12,15 @@ import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 SWITCH = {"Nx": 10}                                  # xswp, xswn
 CASCODE = {"Nx": 10}                                 # xcasp, xcasn
 BLEED = {"w": "0.5u", "l": "19u"}                    # xbleedp, xbleedn, rppd
-TAIL = {"w": "40u", "l": "68.2u"}                    # xtail, rsil
+TAIL = {"w": "40u", "l": "64.8u"}                    # xtail, rsil
 LOAD = {"w": "16u", "l": "73.6u"}                    # xloadp, xloadn, rsil
 
 # Current capacity from the process specification (11 years at 105 C):
 # Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a Via1.
 # The collector straps are as wide as the transistors' own Metal1 collector
 # bars (18.5 um), which carry the mean current of a side (15 mA typical).
-# The tail path and ground take the full 36 mA in Metal2 with about 90 vias.
+# The tail path and ground take the full 38 mA of the fast corner (0 C) in
+# Metal2 with about 90 vias, and 24 mA at 85 C.
 
 # Placement, in um. Every device on the right has its mirror image on the left.
 HALF_GAP = 0.5          # centre line to the nearest transistor edge
