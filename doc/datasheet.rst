@@ -9,7 +9,8 @@ difference sets the modulator's reverse bias in either sign, and a 6-bit trim
 sink, steered into the anode side by the ``pol`` pin, cancels the offset that the
 mean photocurrent leaves across the loads. Every current is a reference voltage
 over a kit resistor, so the swing follows the load resistors over process and
-temperature.
+temperature. The block carries its own decoupling across the load rails, and
+every figure below was taken with the supplies behind a package.
 
 Block diagram
 -------------
@@ -29,10 +30,13 @@ Block diagram
                                           |                                           and keep-alive sinks
    vref ----------------------------------+-- bias: three amplifier loops, rsil and rppd references
 
-The input buffer (``inbuf``), the predriver and the output stage (``outstage``)
-are drawn, and every figure below that says "extracted core" simulates their
-extracted layouts with capacitance, while the cascode bias, the trim DAC, the
-bias loops and the lumped coil models are schematic.
+   vlp, vln, vcc -- decoupling: 152 pF across the load rails (98 pF behind 3 ohm), 8 pF from each to gnd
+
+The input buffer (``inbuf``), the predriver, the output stage (``outstage``) and
+the supply decoupling (``decoupling``) are drawn, and every figure below that
+says "extracted core" simulates their extracted layouts with capacitance, while
+the cascode bias, the trim DAC, the bias loops and the lumped coil models are
+schematic.
 
 Pins
 ----
@@ -158,6 +162,56 @@ The sign-off corners are tt (tt devices, 2.5 V, 27 C, anode rail 2.7 V), slow
 (ss and wcs, 2.375 V, 85 C, 2.6 V), fast (ff and bcs, 2.625 V, 0 C, 2.7 V) and
 cold (ss and wcs, 2.375 V, 0 C, 2.6 V).
 
+Supply network and modulator interconnect
+-----------------------------------------
+
+Every figure of this datasheet was taken with ``vcc``, ``vlp`` and ``vln`` each
+fed from its source through 0.5 nH and 0.1 ohm, which stands for a bump and a
+package trace, and with nothing between each modulator pad and the modulator.
+The ground is ideal.
+
+Each load rail carries the current of its own side, so the current of ``vlp``
+steps by the tail current, 23 to 38 mA over the corners, with every bit, and
+that of ``vln`` the other way. The ``decoupling`` cell returns the switched
+part across the rails: 6 MIMs of 8.2 pF directly, and 12 more behind 3 ohm of
+rppd, which damps their resonance with the package near 300 MHz. One MIM more
+goes from each rail and from ``vcc`` to ground. That is all the MIM that the
+kit's recommended limit for a whole chip (174,800 um2) leaves after the other
+blocks, and it is not enough for the 50 mV of ripple that we aimed at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow
+     - fast
+     - cold
+   * - Ripple of ``vlp - vln`` at the pins under 25 Gb/s PRBS7 (mV peak to peak)
+     - @RIP_TT@
+     - @RIP_SLOW@
+     - @RIP_FAST@
+     - @RIP_COLD@
+   * - Highest voltage on either rail pin (V)
+     - @MAX_TT@
+     - @MAX_SLOW@
+     - @MAX_FAST@
+     - @MAX_COLD@
+
+The figures come from ``eye25`` in the sign-off run, extracted core, the worst
+of the two polarities. The ripple moves the modulator bias at a few hundred MHz
+by as much, while the eye rows, the Vce rows and the mean bias still hold. A
+transmitter chip that needs less ripple must add capacitance across ``vlp`` and
+``vln`` in its package, or feed each rail through less inductance. With 590 pF
+across the rails in all, an earlier decoupling cell held the ripple to 37.9 mV
+at fast (a ``signoff sim`` of ``eye25`` on its schematic).
+
+A bond or bump between each modulator pad and the modulator adds to the series
+coil. ``make -j8 interconnect`` ran ``eye25`` and ``ac`` at slow and fast with
+0, 100, 200 and 300 pH on each side (the interconnect record run, extracted
+core), with the 225 pH series coil kept and with it retuned so that the two add
+up to 225 pH. @INTERCONNECT_SUMMARY@ The whole table is in ``doc/benches.rst``.
+
 Electrical characteristics
 --------------------------
 
@@ -174,8 +228,10 @@ with its parameters from block runs at the same corner.
 
 The energy row is a stretch row and is missed. The load-rail blocks and the bias
 alone take about 100 mW, which is what 4 pJ/bit allows at 25 Gb/s, so the
-topology cannot reach it. The slow bandwidth is 19.82 GHz with pol = vcc and
-19.98 GHz with pol = 0.
+topology cannot reach it. The ``rail_ripple`` row is missed too, for the reason
+given under "Supply network and modulator interconnect", and stands open in
+``signoff/pending``. The slow bandwidth is @BW_POL1@ GHz with pol = vcc and
+@BW_POL0@ GHz with pol = 0.
 
 Model figures
 -------------
@@ -233,7 +289,11 @@ Typical curves
      - .. image:: layout_outstage.png
    * - Input buffer, 10,477 um2
      - Predriver, 34,881 um2
-     - Output stage, 7,890 um2
+     - Output stage, 7,724 um2
+
+.. image:: layout_decoupling.png
+
+Supply decoupling, 144,274 um2.
 
 How to use it
 -------------
@@ -246,7 +306,7 @@ the ``outn`` side. With ``pol`` = vcc everything mirrors: the cathode is on
 **Rails.** Put the anode rail at 2.6 V or more and the cathode rail the target
 bias above it, for example 2.7 V and 3.1 V for 0.4 V. The cathode rail may not
 exceed 3.2 V. The mean photocurrent then pulls the bias down across both loads
-and series coils, about 75 ohm in all, which at 2 mA is 150 mV. The trim current
+and series coils, about 72 ohm in all, which at 2 mA is 144 mV. The trim current
 across the anode-side load, about 3.1 mV a code at tt, puts it back, so the code
 for a 0.3 to 0.5 V target lands near the middle of the range (45 to 48 at tt in
 the sign-off run).

@@ -320,3 +320,18 @@ hand runs with other splits of the decoupling cell moved it by less than
 5 mV, so the rail ripple is not the cause. The tail rsil is now 5% shorter
 (64.8 um, 11.55 ohm), so I x RL is 1.0 V, and a hand run gave 1.627 Vppd at slow
 with pol = vcc, with the fast eye ratio unchanged at 0.87.
+
+Start-up at cold after the larger tail current
+----------------------------------------------
+
+In the first clean-clone run of ``.ci/run`` with the shorter tail, ``startup``
+at cold took 5.29 us, over its 5 us. The tail node sat 10 mV above its 0.35 V
+from 1.5 to 4.5 us while the level servo's output climbed from zero to the
+threshold of the level-shift sinks, and it climbs at a rate set by the
+amplifier's gain-bandwidth times that error. With the larger tail current the
+error at that moment was half of what it had been (19 mV), so the climb took
+twice as long. Hand runs gave 3.72 us with the old tail and 4.77 us without the
+package. The amplifier's Miller MIM is now 3.3 pF (from 8 pF), which gave
+4.00 us at cold with 59.1 degrees of phase margin at worst (fast), against
+78.3 degrees before (``signoff sim`` of ``startup`` and ``stb``). 4 pF gave
+4.50 us and 64.7 degrees, and 2.6 pF 3.55 us and 51.9 degrees.

@@ -22,5 +22,5 @@ xmload out pbias vcc vcc sg13_hv_pmos w=64u l=1u ng=8 $ 160 uA, four times the r
 
 * Miller compensation
 xrzero first zero gnd rppd w=1u l=4u $ 1.1 kohm above 1/gm of the driver puts the zero in the left half plane
-xcmiller zero out cap_cmim w=73u l=73u $ 8 pF, about 4 MHz gain-bandwidth
+xcmiller zero out cap_cmim w=47u l=47u $ 3.3 pF, about 10 MHz gain-bandwidth
 .ends biasamp
