@@ -284,7 +284,7 @@ behind the package.
        over its 16 runs, ``decoupling`` @DECCPU@ s, CI @CIMIN@ minutes.
    * - B7
      - The kit recommends at most 174,800 um2 of MIM on a whole chip, and the
-       other leaf blocks hold about 50,000 um2. A MIM bank that holds the
+       other leaf blocks hold about 40,000 um2. A MIM bank that holds the
        ripple under 50 mV (590 pF, 438,080 um2) fails DRC on MIM.gR, and hv
        NMOS gate capacitors, each with about 35 ohm of gate resistance in the
        kit's model, need about 120 devices, which cost 59% more CPU in every

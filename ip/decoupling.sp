@@ -11,7 +11,7 @@
 * The kit's DRC allows at most 5625 um2 a MIM, so each MIM is a 74 um square of
 * 8.2 pF on a line of its own (cap_cmim takes no m). The kit also recommends at
 * most 174,800 um2 of MIM on a whole chip. The other leaf blocks hold about
-* 50,000 um2, so this cell stops at 21 units (115,000 um2), which is far less
+* 40,000 um2, so this cell stops at 21 units (115,000 um2), which is far less
 * than the 600 pF across the rails that would hold their ripple under 50 mV.
 .param mim_side=74u damping_width=50u damping_length=2.04u
 
