@@ -92,7 +92,8 @@ def main(argv=None):
             points[key] = worst(folder)
         except SweepError as error:
             points[key] = str(error).split(": ", 1)[-1]
-    Path(args.output).write_text(table(points))
+    header = f".. Written by bench/interconnect.py from {args.folder}; do not edit.\n\n"
+    Path(args.output).write_text(header + table(points))
     print(f"wrote {args.output}, {len(points)} points")
     return 0
 

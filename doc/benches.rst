@@ -136,7 +136,7 @@ the photocurrent off.
      - source to switch bases, and source to modulator; the output response is
        their ratio
    * - AC, a current from outp to outn
-     - the photocurrent's load impedance, about 75 ohm at low frequency
+     - the photocurrent's load impedance, about 72 ohm at low frequency
    * - AC at 1 MHz, a current into the anode-side cascode emitter
      - the trim current's transimpedance, about 33 ohm
    * - DC sweep of the source, -0.4 to 0.4 V
@@ -440,7 +440,9 @@ moved by more than 4 uV. Over the 16 runs the analysis time fell from 872 to
 happens five times a run instead of twice; with it, the user CPU time of the
 four ``signoff sim`` commands fell from 913 to 322 s. From the typical starting
 points, 1 to 3 of the 12 operating points at slow and 1 in one sample at fast
-still fell back to gmin stepping.
+still fell back to gmin stepping. Those runs were made before the package went
+into the fixture. In the sign-off run of the README, behind the package, the
+bench took 5.6 CPU minutes over its 16 runs (``make times``).
 
 .. list-table::
    :header-rows: 1

@@ -29,119 +29,119 @@
      - tt
      - extracted core
    * - Differential swing at 25 Gb/s PRBS7
-     - 1.632
-     - 1.827
-     - 2.007
+     - 1.619
+     - 1.813
+     - 2.008
      - Vppd
      - at least 1.5
      - slow
      - extracted core
    * - Vertical eye opening over swing at 25 Gb/s PRBS7
-     - 0.8284
-     - 0.868
-     - 0.9843
+     - 0.8698
+     - 0.9168
+     - 0.9529
      - 
      - at least 0.7
      - fast
      - extracted core
    * - Largest collector-emitter voltage of a cascode npn13G2
-     - 1.432
-     - 1.511
-     - 1.551
+     - 1.431
+     - 1.491
+     - 1.541
      - V
      - at most 2
      - fast
      - extracted core
    * - Largest collector-emitter voltage of any other npn13G2
-     - 1.326
-     - 1.407
-     - 1.407
+     - 1.325
+     - 1.424
+     - 1.447
      - V
      - at most 1.6
-     - tt
+     - fast
      - extracted core
    * - Small-signal bandwidth, input to modulator
-     - 19.82
+     - 18.88
      - -
-     - 19.98
+     - 19.07
      - GHz
      - at least 18
      - slow
      - extracted core
    * - Differential input return loss to 12.5 GHz with the pad model
      - 18.7
-     - 21.21
+     - 21.06
      - 24.06
      - dB
      - at least 10
      - cold
      - extracted core
    * - Bias error over +-0.3 to +-0.5 V after one trim at typical
-     - 1.032
-     - 1.624
-     - 21.93
+     - 0.8841
+     - 1.712
+     - 23.05
      - mV
      - at most 50
-     - slow sample 1
+     - slow sample 4
      - extracted core
    * - Swing lost to the 1 to 3 mA photocurrent
-     - 6.113
-     - 7.559
-     - 8.344
+     - 5.117
+     - 5.968
+     - 7.519
      - %
      - at most 15
      - slow
      - extracted core
    * - Power from all supplies at 25 Gb/s PRBS7
-     - 220.8
-     - 220.8
-     - 220.8
+     - 225.3
+     - 225.3
+     - 225.3
      - mW
      - at most 250
      - tt
      - extracted core
    * - Worst phase margin of the bias feedback loops
-     - 78.28
-     - 79.31
-     - 89.06
+     - 59.07
+     - 62.18
+     - 88.31
      - deg
      - at least 45
      - fast
      - extracted core
    * - Power-up to every bias current within 2% of final
-     - 1.492
-     - 1.641
-     - 3.527
+     - 1.22
+     - 1.357
+     - 4.003
      - us
      - at most 5
      - cold
      - extracted core
    * - Model eye height against the transistors, 25 Gb/s PRBS7
-     - 0.2835
-     - 2.879
-     - 3.553
+     - 0.07261
+     - 1.89
+     - 4.076
      - %
      - at most 10
      - fast
      - model against extracted core
    * - Vertical eye opening over swing at 32 Gb/s PRBS7 (stretch)
-     - 0.9302
-     - 0.9597
-     - 0.9617
+     - 0.7961
+     - 0.9396
+     - 0.9555
      - 
      - at least 0.5
      - fast
      - extracted core
    * - Energy per bit at 25 Gb/s (stretch)
-     - 8.832
-     - 8.832
-     - 8.832
+     - 9.013
+     - 9.013
+     - 9.013
      - pJ/bit
      - at most 4
      - tt
      - extracted core
    * - Largest cascode collector-emitter voltage during power-up, three supply orders
-     - 1.318
+     - 1.349
      - 1.784
      - 1.858
      - V
@@ -149,31 +149,47 @@
      - fast
      - extracted core
    * - Largest collector-emitter voltage of any other npn13G2 during power-up, three supply orders
-     - 1.287
-     - 1.372
-     - 1.419
+     - 1.286
+     - 1.418
+     - 1.45
      - V
      - at most 1.6
-     - slow
+     - fast
      - extracted core
    * - Largest gain from the source to the modulator over its 100 MHz value
-     - 1.351
-     - 1.938
-     - 3.147
+     - 1.51
+     - 1.913
+     - 2.836
      - dB
      - at most 3.5
      - fast
      - extracted core
+   * - Peak-to-peak ripple of vlp - vln at the pins over the last PRBS7 period, behind the package
+     - 49.33
+     - 72.03
+     - 96.94
+     - mV
+     - at most 50
+     - fast
+     - extracted core
+   * - Vertical eye opening over swing at 25 Gb/s PRBS7 behind the package, the margin that a four-level eye needs
+     - 0.8698
+     - 0.9168
+     - 0.9529
+     - 
+     - at least 0.85
+     - fast
+     - extracted core
    * - Midpoint under 25 Gb/s PRBS7 less the midpoint of the held levels, both polarities
-     - 5.735
-     - 13.27
-     - 16.18
+     - 6.603
+     - 14.26
+     - 17.7
      - mV
      - at most 20
      - fast
      - extracted core
    * - Largest cascode collector-emitter voltage, trim codes 0 and 63, both polarities, input held
-     - 1.33
+     - 1.329
      - 1.538
      - 1.576
      - V
@@ -182,8 +198,8 @@
      - extracted core
    * - Largest collector-emitter voltage of any other npn13G2, trim codes 0 and 63, both polarities, input held
      - 1.279
-     - 1.328
-     - 1.385
+     - 1.327
+     - 1.384
      - V
      - at most 1.6
      - slow
@@ -197,41 +213,41 @@
      - cold
      - extracted core
    * - DC output resistance of the outp-side cascode bias
-     - 170.4
-     - 216.3
-     - 290.9
+     - 170.5
+     - 216.4
+     - 291
      - ohm
      - at most 300
      - slow
      - extracted core
    * - DC output resistance of the outn-side cascode bias
-     - 169.8
-     - 215.4
-     - 289.1
+     - 169.6
+     - 215.3
+     - 288.8
      - ohm
      - at most 300
      - slow
      - extracted core
    * - Smallest step of the trim DAC over its mean step, every code, both polarities
-     - 0.9384
-     - 0.9384
-     - 0.9677
+     - 0.9408
+     - 0.9408
+     - 0.9678
      - 
      - at least 0.5
      - tt sample 3
      - extracted core
    * - Largest step of the trim DAC over its mean step, every code, both polarities
      - 1.02
-     - 1.053
-     - 1.053
+     - 1.055
+     - 1.055
      - 
      - at most 1.5
      - tt sample 4
      - extracted core
    * - Differential swing of the model's 25 Gb/s PRBS7 eye, parameters from the block runs at the corner
-     - 1.66
-     - 1.824
-     - 1.938
+     - 1.682
+     - 1.838
+     - 1.952
      - Vppd
      - at least 1.5
      - slow

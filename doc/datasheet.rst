@@ -99,16 +99,16 @@ stays clamped.
      - Run
    * - ``vlp``, ``vln``
      - 3.2 V, with trim codes 0 to 63 in either polarity
-     - cascode 1.576 V, other 1.385 V (rows ``ends_vce_*``)
+     - cascode 1.576 V, other 1.384 V (rows ``ends_vce_*``)
      - sign-off run, extracted core
    * - ``vcc``
      - 2.625 V
-     - cascode 1.551 V, other 1.407 V under data (rows ``vce_*``)
+     - cascode 1.541 V, other 1.447 V under data (rows ``vce_*``)
      - sign-off run, extracted core
    * - Power-up order
      - any: all supplies together, load rails 5 us first, or vcc and vref
        5 us first, each ramped in 1 us
-     - cascode 1.858 V, other 1.419 V (rows ``startup_vce_*``)
+     - cascode 1.858 V, other 1.450 V (rows ``startup_vce_*``)
      - sign-off run, extracted core
    * - Temperature
      - 0 to 85 C
@@ -157,6 +157,14 @@ Operating conditions
      - 60 fF, 2 mA + 1 mA tanh(1.333 (V - 0.4 V)) of photocurrent, behind an
        80 um pad with ESD diodes on each pin
      - 
+   * - Supply feed, each of ``vcc``, ``vlp`` and ``vln``
+     - 
+     - 0.5 nH and 0.1 ohm from its source (the sign-off's package)
+     - 
+   * - Interconnect, each output pad to the modulator
+     - 0 pH
+     - 0 pH in the sign-off
+     - 200 pH, with the series coil set to 225 pH less the interconnect
 
 The sign-off corners are tt (tt devices, 2.5 V, 27 C, anode rail 2.7 V), slow
 (ss and wcs, 2.375 V, 85 C, 2.6 V), fast (ff and bcs, 2.625 V, 0 C, 2.7 V) and
@@ -188,15 +196,15 @@ blocks, and it is not enough for the 50 mV of ripple that we aimed at.
      - fast
      - cold
    * - Ripple of ``vlp - vln`` at the pins under 25 Gb/s PRBS7 (mV peak to peak)
-     - @RIP_TT@
-     - @RIP_SLOW@
-     - @RIP_FAST@
-     - @RIP_COLD@
+     - 72.0
+     - 50.5
+     - 96.9
+     - 67.9
    * - Highest voltage on either rail pin (V)
-     - @MAX_TT@
-     - @MAX_SLOW@
-     - @MAX_FAST@
-     - @MAX_COLD@
+     - 3.239
+     - 3.124
+     - 3.263
+     - 3.134
 
 The figures come from ``eye25`` in the sign-off run, extracted core, the worst
 of the two polarities. The ripple moves the modulator bias at a few hundred MHz
@@ -210,7 +218,15 @@ A bond or bump between each modulator pad and the modulator adds to the series
 coil. ``make -j8 interconnect`` ran ``eye25`` and ``ac`` at slow and fast with
 0, 100, 200 and 300 pH on each side (the interconnect record run, extracted
 core), with the 225 pH series coil kept and with it retuned so that the two add
-up to 225 pH. @INTERCONNECT_SUMMARY@ The whole table is in ``doc/benches.rst``.
+up to 225 pH. With the retuned coil, every row of the sweep (bit errors, swing,
+eye, ``eye_margin``, bandwidth, peaking and the two Vce rows) holds from 0 to
+200 pH at both corners, so a 125 pH series coil serves 100 pH of interconnect
+and a 25 pH coil serves 200 pH. With the coil kept at 225 pH, 100 pH already
+takes the peaking at fast to 3.67 dB, over its 3.5 dB. At 300 pH the fast corner
+misses whichever coil is used (an eye ratio of 0.849 with 25 pH, 0.807 with 225
+pH). The sweep ran only ``eye25`` and ``ac``, so the bias, photocurrent and
+start-up rows were not run with interconnect. The whole table is in
+``doc/benches.rst``.
 
 Electrical characteristics
 --------------------------
@@ -220,7 +236,8 @@ The table is written by ``doc/characteristics.py`` from the values of the
 (the sign-off run, in the rest of this document), which also gives the README's
 results table. Min and Max are taken over the four corners, both polarities
 where a bench runs both, and the fixed-seed mismatch samples of the ``bias`` row
-(four at each corner) and of the trim rows (four at tt). Typ is the worst value at tt. "Extracted core" means
+(four at each corner) and of the trim rows (four at tt). Typ is the worst value
+at tt. "Extracted core" means
 the drawn blocks extracted and the rest schematic, and "model" the Python model
 with its parameters from block runs at the same corner.
 
@@ -230,8 +247,8 @@ The energy row is a stretch row and is missed. The load-rail blocks and the bias
 alone take about 100 mW, which is what 4 pJ/bit allows at 25 Gb/s, so the
 topology cannot reach it. The ``rail_ripple`` row is missed too, for the reason
 given under "Supply network and modulator interconnect", and stands open in
-``signoff/pending``. The slow bandwidth is @BW_POL1@ GHz with pol = vcc and
-@BW_POL0@ GHz with pol = 0.
+``signoff/pending``. The slow bandwidth is 18.88 GHz with pol = vcc and
+19.07 GHz with pol = 0.
 
 Model figures
 -------------
@@ -250,9 +267,10 @@ ratio of 1e-12 is the noise-free eye less 2 x 7.03 times that estimate.
 .. include:: model_record.rst
 
 The vcc sweep checks the level servo's room at its worst, 0 C. Down to 2.35 V
-the transistor swing holds at 1.87 Vppd. At 2.30 V, 3% under the lowest vcc of
-the operating conditions, the swing falls to 1.79 Vppd and the model's bias error
-rises to 31.9 mV, so the servo's room ends a little under the specified range.
+the transistor swing holds at 1.86 Vppd. At 2.30 V, 3% under the lowest vcc of
+the operating conditions, the swing falls to 1.73 Vppd and the model's bias error
+rises to 33.4 mV (15.7 mV at 2.35 V), so the servo's room ends a little under
+the specified range.
 
 The model's levels under data are read within 0.3 ns of a step, so it carries no
 drift slower than that. Over a long pattern we expect the switch temperatures and
@@ -308,20 +326,20 @@ bias above it, for example 2.7 V and 3.1 V for 0.4 V. The cathode rail may not
 exceed 3.2 V. The mean photocurrent then pulls the bias down across both loads
 and series coils, about 72 ohm in all, which at 2 mA is 144 mV. The trim current
 across the anode-side load, about 3.1 mV a code at tt, puts it back, so the code
-for a 0.3 to 0.5 V target lands near the middle of the range (45 to 48 at tt in
+for a 0.3 to 0.5 V target lands near the middle of the range (43 to 46 at tt in
 the sign-off run).
 
 **One trim at typical.** Set the rails for the target, then step the code until
 the mean of ``V(cathode) - V(anode)`` is nearest the target. The code is
-monotonic under mismatch (its steps lie between 0.94 and 1.05 of the mean step
+monotonic under mismatch (its steps lie between 0.941 and 1.055 of the mean step
 in the sign-off run), so a single search suffices. Keep that code over supply and
-temperature. In the sign-off run the bias then stayed within 21.9 mV of its
+temperature. In the sign-off run the bias then stayed within 23.1 mV of its
 target at every corner (slow at worst), against the 50 mV of the specification,
-and under data the midpoint moves by at most a further 16.2 mV.
+and under data the midpoint moves by at most a further 17.7 mV.
 
 **Reference.** The tail current is 0.7 vref over an rsil resistor, so the swing
 scales with vref. Table "Reference voltage" of the model record gives the swing
 at 0.45, 0.50 and 0.55 V.
 
 **Start-up.** Any supply order is safe (see the ratings). Every bias current
-settles within 3.53 us of power-up (cold, sign-off run).
+settles within 4.00 us of power-up (cold, sign-off run).

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design by reviewers who saw only the specification
 and the plan, and again later by reading the plan and the specification alone.
 This table keeps every fault that held, what we changed, and the bench that now
-covers it. Figures in it come from the sign-off run of ``signoff/rouvane.toml``
-that the README's results table gives, with the input buffer, predriver and
-output stage extracted and the rest schematic.
+covers it. The figures in rows R1 to R21 come from the sign-off run in which
+each was closed, with the input buffer, predriver and output stage extracted
+and the rest schematic, and the rows still run in every sign-off. The rows B1
+to B7 further down give the figures of the sign-off run of the README.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +57,9 @@ output stage extracted and the rest schematic.
      - At slow, I x RL = 0.9 V less the photocurrent and ISI left 1.55 Vppd,
        3% over the limit.
      - medium
-     - I x RL = 0.95 V, T at 0.35 V, cascode bases at rail - 0.75 V.
+     - I x RL = 0.95 V, T at 0.35 V, cascode bases at rail - 0.75 V. Behind
+       the package the shorter series coil of B3 cost slow swing again, and
+       I x RL is now 1.0 V (``doc/failures.rst``).
      - ``eye25.swing_vppd`` and ``photo.swing_loss_pct`` at slow and cold.
    * - R6
      - Steering against vcc/2 leaves the DAC node too low at cold, which
@@ -143,7 +146,8 @@ output stage extracted and the rest schematic.
        The fast eye is now 0.828 and the slow bandwidth 19.8 to 20.0 GHz, with
        the three drawn blocks extracted. We did not reach 20 GHz in both
        polarities; the predriver and input buffer set the slow corner, and
-       speeding them up loaded the buffer more than it gained.
+       speeding them up loaded the buffer more than it gained. Since B3 the
+       series coils are 225 pH.
      - ``eye25.eye_ratio`` at every corner, ``ac.bw_ghz`` at slow, and the
        project row ``peaking`` on ``ac.peaking_db`` (at most 3.5 dB; 3.15 dB
        at fast).
@@ -237,10 +241,10 @@ behind the package.
        drawn ``decoupling`` cell holds 152 pF across the rails, 98 pF of it
        behind 3 ohm of rppd, and 8 pF from each rail and from vcc to ground.
      - Every row of ``signoff/rouvane.toml`` behind the package. Project row
-       ``rail_ripple`` (at most 50 mV) is missed, @RIPPLE@ mV at worst
-       (@RIPPLE_AT@), and stands in ``signoff/pending`` (see B7). The rails
-       reach @RAILMAX@ V at most, and the Vce rows hold (@VCE_CASCODE@ V on a
-       cascode, @VCE_OTHER@ V on any other npn13G2).
+       ``rail_ripple`` (at most 50 mV) is missed, 96.9 mV at worst
+       (fast), and stands in ``signoff/pending`` (see B7). The rails
+       reach 3.263 V at most, and the Vce rows hold (1.541 V on a
+       cascode, 1.447 V on any other npn13G2).
    * - B2
      - With 300 pH between each output pad and the modulator the fast eye was
        0.69, and the datasheet stated no interconnect.
@@ -259,8 +263,8 @@ behind the package.
        degeneration MIM 860 fF (from 600), which buys back at slow, in the small
        signal, what the shorter coil gives up. ``doc/failures.rst`` lists what
        else was tried.
-     - Project row ``eye_margin`` (at least 0.85), @EYE@ at worst
-       (@EYE_AT@); ``bandwidth`` @BW@ GHz at slow; ``peaking`` @PEAK@ dB.
+     - Project row ``eye_margin`` (at least 0.85), 0.870 at worst
+       (fast); ``bandwidth`` 18.88 GHz at slow; ``peaking`` 2.84 dB.
    * - B4
      - The level mismatch of a two-lane stage falls to about 0.94 at slow and
        cold with a 0.5 V or 0.3 V bias.
@@ -271,7 +275,7 @@ behind the package.
      - ``casbias`` at a fifth of its current cannot meet its 300 ohm row.
      - medium
      - The 3.4 mA sink stays.
-     - ``casbias_resistance`` and ``casbias_resistance_n``, @CASBIAS@ ohm at
+     - ``casbias_resistance`` and ``casbias_resistance_n``, 291.0 ohm at
        worst.
    * - B6
      - CI took 25 of its 30 minutes, and ``bias`` alone 43 CPU minutes.
@@ -280,8 +284,8 @@ behind the package.
        from the nodesets of that level, so each takes about 20 Newton
        iterations instead of about 530, with the same codes and figures to a
        few microvolts. The new block configuration stays under 2 CPU minutes.
-     - ``make times`` after the sign-off run: ``bias`` @BIASCPU@ CPU minutes
-       over its 16 runs, ``decoupling`` @DECCPU@ s, CI @CIMIN@ minutes.
+     - ``make times`` after the sign-off run: ``bias`` 5.6 CPU minutes
+       over its 16 runs, ``decoupling`` about 25 s, CI 14 minutes.
    * - B7
      - The kit recommends at most 174,800 um2 of MIM on a whole chip, and the
        other leaf blocks hold about 40,000 um2. A MIM bank that holds the

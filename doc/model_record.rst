@@ -15,36 +15,36 @@ Model against transistors, 25 Gb/s PRBS7
      - Bandwidth (GHz)
      - Bias error (mV)
    * - tt
-     - 1.824
-     - 1.680
-     - 1.884
-     - 1.633
-     - 2.9
-     - 24.61
-     - 1.0
+     - 1.838
+     - 1.729
+     - 1.868
+     - 1.697
+     - 1.9
+     - 26.81
+     - 1.1
    * - slow
-     - 1.660
-     - 1.639
-     - 1.672
-     - 1.643
-     - 0.3
-     - 19.97
-     - 20.0
+     - 1.682
+     - 1.565
+     - 1.662
+     - 1.524
+     - 2.7
+     - 19.06
+     - 20.5
    * - fast
-     - 1.938
-     - 1.691
-     - 1.976
-     - 1.633
-     - 3.6
-     - 26.72
-     - 12.0
+     - 1.952
+     - 1.764
+     - 1.991
+     - 1.695
+     - 4.1
+     - 31.12
+     - 12.9
    * - cold
-     - 1.827
-     - 1.684
-     - 1.870
-     - 1.659
-     - 1.5
-     - 23.27
+     - 1.857
+     - 1.750
+     - 1.859
+     - 1.751
+     - 0.1
+     - 24.31
      - 14.9
 
 Long records, noise from .noise
@@ -64,67 +64,67 @@ Long records, noise from .noise
    * - tt
      - PRBS15
      - 1000000
-     - 1.822
-     - 1.665
-     - 0.571
-     - 1.657
-     - 0.909
+     - 1.830
+     - 1.702
+     - 0.618
+     - 1.693
+     - 0.925
    * - tt
      - PRBS31
      - 1000000
-     - 1.822
-     - 1.665
-     - 0.571
-     - 1.657
+     - 1.830
+     - 1.680
+     - 0.618
+     - 1.671
+     - 0.913
+   * - slow
+     - PRBS15
+     - 1000000
+     - 1.690
+     - 1.546
+     - 0.692
+     - 1.536
      - 0.909
    * - slow
-     - PRBS15
-     - 1000000
-     - 1.659
-     - 1.634
-     - 0.664
-     - 1.625
-     - 0.979
-   * - slow
      - PRBS31
      - 1000000
-     - 1.659
-     - 1.632
-     - 0.664
-     - 1.623
-     - 0.978
+     - 1.690
+     - 1.534
+     - 0.692
+     - 1.525
+     - 0.902
    * - fast
      - PRBS15
      - 1000000
-     - 1.935
-     - 1.671
-     - 0.515
-     - 1.664
-     - 0.860
+     - 1.948
+     - 1.715
+     - 0.552
+     - 1.707
+     - 0.876
    * - fast
      - PRBS31
      - 1000000
-     - 1.934
-     - 1.671
-     - 0.515
-     - 1.663
-     - 0.860
+     - 1.948
+     - 1.689
+     - 0.552
+     - 1.681
+     - 0.863
    * - cold
      - PRBS15
      - 1000000
-     - 1.825
-     - 1.676
-     - 0.564
-     - 1.668
-     - 0.914
+     - 1.855
+     - 1.732
+     - 0.592
+     - 1.723
+     - 0.929
    * - cold
      - PRBS31
      - 1000000
-     - 1.825
-     - 1.674
-     - 0.564
-     - 1.666
-     - 0.913
+     - 1.855
+     - 1.712
+     - 0.592
+     - 1.704
+     - 0.919
 
 Photocurrent, 20,000 bits of PRBS15
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -139,74 +139,74 @@ Photocurrent, 20,000 bits of PRBS15
      - Eye height (V)
    * - tt
      - 0.0
-     - 1.972
+     - 1.959
      - 0.0
-     - 1.786
+     - 1.816
    * - tt
      - 0.5
-     - 1.934
-     - 1.9
-     - 1.756
+     - 1.927
+     - 1.6
+     - 1.787
    * - tt
      - 1.0
-     - 1.896
-     - 3.8
-     - 1.726
+     - 1.894
+     - 3.3
+     - 1.759
    * - tt
      - 1.5
-     - 1.859
-     - 5.7
-     - 1.695
+     - 1.862
+     - 4.9
+     - 1.731
    * - tt
      - 2.0
-     - 1.822
-     - 7.6
-     - 1.665
+     - 1.831
+     - 6.6
+     - 1.704
    * - tt
      - 2.5
-     - 1.785
-     - 9.4
-     - 1.635
+     - 1.799
+     - 8.2
+     - 1.676
    * - tt
      - 3.0
-     - 1.750
-     - 11.3
-     - 1.606
+     - 1.768
+     - 9.7
+     - 1.649
    * - slow
      - 0.0
-     - 1.808
+     - 1.832
      - 0.0
-     - 1.776
+     - 1.663
    * - slow
      - 0.5
-     - 1.771
-     - 2.1
-     - 1.742
-   * - slow
-     - 1.0
-     - 1.734
-     - 4.1
-     - 1.706
-   * - slow
-     - 1.5
-     - 1.696
-     - 6.2
-     - 1.670
-   * - slow
-     - 2.0
-     - 1.659
-     - 8.2
+     - 1.796
+     - 1.9
      - 1.634
    * - slow
+     - 1.0
+     - 1.761
+     - 3.9
+     - 1.605
+   * - slow
+     - 1.5
+     - 1.725
+     - 5.8
+     - 1.576
+   * - slow
+     - 2.0
+     - 1.690
+     - 7.7
+     - 1.547
+   * - slow
      - 2.5
-     - 1.623
-     - 10.2
-     - 1.599
+     - 1.656
+     - 9.6
+     - 1.518
    * - slow
      - 3.0
-     - 1.589
-     - 12.1
-     - 1.565
+     - 1.623
+     - 11.4
+     - 1.491
 
 Bias against the rail difference, code found for 0.4 V at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -219,10 +219,10 @@ Bias against the rail difference, code found for 0.4 V at tt
      - Bias (V)
    * - tt
      - 0.2
-     - 0.207
+     - 0.206
    * - tt
      - 0.3
-     - 0.304
+     - 0.303
    * - tt
      - 0.4
      - 0.401
@@ -234,28 +234,28 @@ Bias against the rail difference, code found for 0.4 V at tt
      - 0.595
    * - tt
      - 0.7
-     - 0.691
+     - 0.692
    * - slow
      - 0.2
-     - 0.189
+     - 0.187
    * - slow
      - 0.3
-     - 0.285
+     - 0.284
    * - slow
      - 0.4
-     - 0.381
+     - 0.380
    * - slow
      - 0.5
-     - 0.477
+     - 0.476
    * - slow
      - 0.6
      - 0.572
    * - slow
      - 0.7
-     - 0.668
+     - 0.669
    * - fast
      - 0.2
-     - 0.217
+     - 0.216
    * - fast
      - 0.3
      - 0.314
@@ -264,13 +264,13 @@ Bias against the rail difference, code found for 0.4 V at tt
      - 0.412
    * - fast
      - 0.5
-     - 0.509
+     - 0.510
    * - fast
      - 0.6
-     - 0.607
+     - 0.608
    * - fast
      - 0.7
-     - 0.704
+     - 0.706
 
 Trim code for each target at tt, and the bias it leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -285,22 +285,22 @@ Trim code for each target at tt, and the bias it leaves
      - fast (V)
      - cold (V)
    * - +-0.3
-     - 46
-     - 0.301
-     - 0.282
+     - 44
+     - 0.300
+     - 0.280
      - 0.311
-     - 0.286
+     - 0.285
    * - +-0.4
-     - 47
+     - 45
      - 0.401
-     - 0.381
+     - 0.380
      - 0.412
-     - 0.386
+     - 0.385
    * - +-0.5
-     - 48
+     - 46
      - 0.501
-     - 0.480
-     - 0.512
+     - 0.479
+     - 0.513
      - 0.485
 
 Reference voltage, tt
@@ -314,17 +314,17 @@ Reference voltage, tt
      - Eye height (V)
      - Bandwidth (GHz)
    * - 0.45
-     - 1.633
-     - 1.491
-     - 24.53
+     - 1.641
+     - 1.527
+     - 26.67
    * - 0.50
-     - 1.822
-     - 1.665
-     - 24.61
+     - 1.831
+     - 1.704
+     - 26.81
    * - 0.55
-     - 2.025
-     - 1.852
-     - 24.64
+     - 2.055
+     - 1.912
+     - 26.86
 
 Supply vcc at the cold corner (0 C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -339,26 +339,26 @@ Supply vcc at the cold corner (0 C)
      - Transistor eye (V)
      - Eye error (%)
    * - 2.300
-     - 1.759
-     - 1.598
-     - 1.792
-     - 1.582
-     - 1.0
+     - 1.709
+     - 1.613
+     - 1.727
+     - 1.610
+     - 0.2
    * - 2.350
-     - 1.825
-     - 1.683
-     - 1.869
-     - 1.658
-     - 1.5
+     - 1.853
+     - 1.747
+     - 1.856
+     - 1.749
+     - 0.1
    * - 2.400
-     - 1.827
-     - 1.685
-     - 1.871
-     - 1.659
-     - 1.5
+     - 1.858
+     - 1.750
+     - 1.860
+     - 1.752
+     - 0.1
    * - 2.450
-     - 1.828
-     - 1.686
-     - 1.872
-     - 1.660
-     - 1.6
+     - 1.858
+     - 1.750
+     - 1.862
+     - 1.752
+     - 0.1

@@ -8,13 +8,15 @@ DC-coupled: each of the two 33 ohm load resistors returns to its own load rail
 either sign. A 6-bit trim sink, steered by the `pol` pin into the anode-side
 cascode emitter, cancels the offset that the mean photocurrent leaves across the
 loads. Every current is a bench reference voltage over a kit resistor, so the
-swing tracks the load resistors over process and temperature. The input buffer,
-the predriver and the output stage are drawn by klayout.db scripts, and every
-bench simulates their extracted netlists. The peaking coils stay lumped models
-outside the drawn core. A Python model in `model/`, whose parameters come from
-block runs of the extracted core at each corner, carries the records too long
-for the sign-off (a million bits of PRBS31, sweeps of the photocurrent, rails,
-vcc, vref and trim code).
+swing tracks the load resistors over process and temperature. The block carries
+its own decoupling across the load rails, and every bench feeds the supplies
+through a package model (0.5 nH and 0.1 ohm on each of `vcc`, `vlp` and `vln`).
+The input buffer, the predriver, the output stage and the decoupling cell are
+drawn by klayout.db scripts, and every bench simulates their extracted
+netlists. The peaking coils stay lumped models outside the drawn core. A Python
+model in `model/`, whose parameters come from block runs of the extracted core
+at each corner, carries the records too long for the sign-off (a million bits
+of PRBS31, sweeps of the photocurrent, rails, vcc, vref and trim code).
 
 ```
            vcc 2.5 V                                                 vlp      vln   2.6 to 3.2 V
@@ -28,6 +30,8 @@ vcc, vref and trim code).
                                     | level servo      casbias ------+         +-- trimdac <-- trim[5:0], pol
                                     |                                              + keep-alive sinks
  vref ------------------------------ bias, three biasamp loops (rsil and rppd references) --------------
+
+ vlp, vln, vcc -- decoupling: 152 pF across the load rails, 98 pF of it behind 3 ohm, and 8 pF from each to gnd
 ```
 
 ## Results
@@ -35,61 +39,71 @@ vcc, vref and trim code).
 All figures below come from the `signoff run signoff/rouvane.toml` of one run of
 `.ci/run` on a clean clone (the sign-off run), at the four corners of the
 specification, with four fixed-seed mismatch samples a corner for the bias row
-and four at typical for the trim steps. In that run the input
-buffer, the predriver and the output stage are their extracted layouts
-(capacitance only), and `casbias`, `trimdac`, `bias`, `biasamp` and the coil
-models are schematic, so the "From" column says "extracted core". signoff itself
-labels these rows schematic, because part of the circuit stays schematic. The
-worst value over the corners, samples and both polarities is given with the
-corner that sets it. The run ended SIGNOFF PASS, with all four planted faults
-caught, and the datasheet (`doc/datasheet.rst`) gives the same figures with the
-minimum, typical and maximum of each.
+and four at typical for the trim steps, and with every supply behind the
+package. In that run the input buffer, the predriver, the output stage and the
+decoupling cell are their extracted layouts (capacitance only), and `casbias`,
+`trimdac`, `bias`, `biasamp` and the coil models are schematic, so the "From"
+column says "extracted core". signoff itself labels these rows schematic,
+because part of the circuit stays schematic. The worst value over the corners,
+samples and both polarities is given with the corner that sets it. The run
+ended SIGNOFF OPEN: every row is met but `rail_ripple`, which stands in
+`signoff/pending`, and all four planted faults were caught. The datasheet
+(`doc/datasheet.rst`) gives the same figures with the minimum, typical and
+maximum of each.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
 | `function_tt`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | tt | extracted core |
 | `function`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | all four | extracted core |
-| `swing`, differential swing | at least 1.5 Vppd | 1.632 Vppd | slow | extracted core |
-| `eye`, eye opening over swing | at least 0.70 | 0.828 | fast | extracted core |
-| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.551 V | fast | extracted core |
-| `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.407 V | tt | extracted core |
-| `bandwidth`, input to modulator | at least 18 GHz | 19.82 GHz | slow | extracted core |
+| `swing`, differential swing | at least 1.5 Vppd | 1.619 Vppd | slow | extracted core |
+| `eye`, eye opening over swing | at least 0.70 | 0.870 | fast | extracted core |
+| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.541 V | fast | extracted core |
+| `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.447 V | fast | extracted core |
+| `bandwidth`, input to modulator | at least 18 GHz | 18.88 GHz | slow | extracted core |
 | `return_loss`, differential, to 12.5 GHz | at least 10 dB | 18.70 dB | cold | extracted core |
-| `bias`, error after one trim at typical | at most 50 mV | 21.9 mV | slow, sample 1 | extracted core |
-| `swing_loss`, to the photocurrent | at most 15% | 8.3% | slow | extracted core |
-| `power`, all supplies | at most 250 mW | 220.8 mW | tt | extracted core |
-| `stability`, bias loops | at least 45 deg | 78.3 deg | fast | extracted core |
-| `startup`, settling of every bias current | at most 5 us | 3.53 us | cold | extracted core |
-| `model_agreement`, model eye height against the transistors | at most 10% | 3.6% | fast | model against extracted core |
-| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.930 | fast | extracted core |
-| `energy` (stretch) | at most 4 pJ/bit | 8.83 pJ/bit | tt | extracted core, missed |
+| `bias`, error after one trim at typical | at most 50 mV | 23.1 mV | slow, sample 4 | extracted core |
+| `swing_loss`, to the photocurrent | at most 15% | 7.5% | slow | extracted core |
+| `power`, all supplies | at most 250 mW | 225.3 mW | tt | extracted core |
+| `stability`, bias loops | at least 45 deg | 59.1 deg | fast | extracted core |
+| `startup`, settling of every bias current | at most 5 us | 4.00 us | cold | extracted core |
+| `model_agreement`, model eye height against the transistors | at most 10% | 4.1% | fast | model against extracted core |
+| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.796 | fast | extracted core |
+| `energy` (stretch) | at most 4 pJ/bit | 9.01 pJ/bit | tt | extracted core, missed |
 
 The project adds rows of its own, from the design review:
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| `peaking`, small-signal gain over its 100 MHz value | at most 3.5 dB | 3.15 dB | fast | extracted core |
-| `bias_under_data`, midpoint under data less the held midpoint | at most 20 mV | 16.2 mV | fast | extracted core |
+| `rail_ripple`, peak to peak of `vlp - vln` at the pins under PRBS7 | at most 50 mV | 96.9 mV | fast | extracted core, missed |
+| `eye_margin`, the eye ratio again, for a four-level eye | at least 0.85 | 0.870 | fast | extracted core |
+| `peaking`, small-signal gain over its 100 MHz value | at most 3.5 dB | 2.84 dB | fast | extracted core |
+| `bias_under_data`, midpoint under data less the held midpoint | at most 20 mV | 17.7 mV | fast | extracted core |
 | `ends_vce_cascode`, codes 0 and 63, rails at 3.2 V, input held | at most 2.0 V | 1.576 V | cold | extracted core |
-| `ends_vce_other`, the same states | at most 1.6 V | 1.385 V | slow | extracted core |
+| `ends_vce_other`, the same states | at most 1.6 V | 1.384 V | slow | extracted core |
 | `startup_vce_cascode`, three supply orders | at most 2.0 V | 1.858 V | fast | extracted core |
-| `startup_vce_other`, three supply orders | at most 1.6 V | 1.419 V | slow | extracted core |
-| `trim_step_min`, smallest DAC step over the mean step | at least 0.5 | 0.938 | tt, sample 3 | extracted core |
-| `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.053 | tt, sample 4 | extracted core |
+| `startup_vce_other`, three supply orders | at most 1.6 V | 1.450 V | fast | extracted core |
+| `trim_step_min`, smallest DAC step over the mean step | at least 0.5 | 0.941 | tt, sample 3 | extracted core |
+| `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.055 | tt, sample 4 | extracted core |
 | `tail_current`, over 0.7 vref across the tail rsil | 0.98 to 1.02 | 1.000 | all four | extracted core |
-| `casbias_resistance`, each side | at most 300 ohm | 290.9 ohm | slow | extracted core |
-| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.660 Vppd | slow | model |
+| `casbias_resistance`, each side | at most 300 ohm | 291.0 ohm | slow | extracted core |
+| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.682 Vppd | slow | model |
 
 The energy row is out of reach for this topology, whose load-rail blocks and
 bias need about twice the 100 mW that 4 pJ/bit allows at 25 Gb/s, and it stays
-printed as unmet. That run of `.ci/run` took 29 minutes on 8 cores, close to the
-30 minutes that CI aims at. Its longest parts are the rows themselves (18
-minutes, mostly `eye25`, `photo`, `bias` and `startup`) and then the planted
-faults (11 minutes), whose slowest is the rerun of `eye25` at four corners for
-the doubled loads. A second clean-clone run, on the sources with these documents,
-gave the same values in 28 minutes. The slow bandwidth is 19.98 GHz with pol = 0 and 19.82 GHz
-with pol = vcc, short of the 20 GHz that we aimed for before drawing, and the
-design review says why.
+printed as unmet. The ripple row is missed by about a factor of two. Each load
+rail carries its own side's current, which steps by the tail current with every
+bit, and behind 0.5 nH the rails would need about 600 pF across them to hold
+50 mV. The kit recommends at most 174,800 um2 of MIM on a whole chip, which
+leaves the decoupling cell 152 pF, and gate-oxide capacitors of the kit's hv
+NMOS would cost more simulation time than CI has. `signoff/pending` keeps the
+three attempts, and the datasheet states the ripple at each corner. The eye,
+Vce and bias rows all hold with it.
+
+That run of `.ci/run` took 14 minutes on 8 cores. Its benches and layout
+steps used 55 CPU minutes (`make times`), most of them in `photo`,
+`eye25`, `model`, `bias` and `eye32`, and the planted faults took 343 s of
+the run, the slowest being the rerun of `eye25` at four corners for the doubled
+loads.
 
 Each drawn block also passes its own `signoff run` (SIGNOFF PASS): zero DRC
 errors, an LVS match, and one row on its extracted layout at tt, slow and fast.
@@ -97,26 +111,35 @@ The output stage's configuration also catches its planted missing via in LVS.
 
 | Block | Area | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| `outstage` | 7,890 um2 | bandwidth, switch bases to modulator | at least 21.7 GHz | 26.10 | 23.92 | 26.88 |
-| `predriver` | 34,881 um2 | bandwidth, into the switch bases | at least 17.8 GHz | 24.31 | 18.95 | 29.72 |
-| `inbuf` | 10,477 um2 | return loss without the input coil | at least 10 dB | 11.21 | 10.91 | 11.39 |
+| `outstage` | 7,724 um2 | bandwidth, switch bases to modulator (GHz) | at least 21.8 | 30.93 | 22.91 | 32.69 |
+| `predriver` | 34,881 um2 | bandwidth, into the switch bases (GHz) | at least 17.8 | 24.36 | 19.01 | 29.73 |
+| `inbuf` | 10,477 um2 | return loss without the input coil (dB) | at least 10 | 11.08 | 10.84 | 11.26 |
+| `decoupling` | 144,274 um2 | capacitance between the load rails (pF) | at least 125 | 152.4 | 167.7 | 137.2 |
 
 ![Eye at 25 Gb/s, tt, drawn core extracted](doc/eye25_tt.png)
 
 The plot shows the two `eye25` records of the same run at tt (pol = 0 and
 pol = vcc), folded over two unit intervals.
 
-| Output stage | Predriver | Input buffer |
-|---|---|---|
-| ![outstage](doc/layout_outstage.png) | ![predriver](doc/layout_predriver.png) | ![inbuf](doc/layout_inbuf.png) |
+| Output stage | Predriver | Input buffer | Decoupling |
+|---|---|---|---|
+| ![outstage](doc/layout_outstage.png) | ![predriver](doc/layout_predriver.png) | ![inbuf](doc/layout_inbuf.png) | ![decoupling](doc/layout_decoupling.png) |
+
+The modulator sits on another chip, and the inductance of its connection adds
+to the series coil. `make -j8 interconnect` (the interconnect record run, extracted
+core) ran `eye25` and `ac` at slow and fast with 0 to 300 pH on each side.
+With the series coil retuned so that the two add up to 225 pH, every row of
+those benches holds up to 200 pH (a 125 pH coil for 100 pH, 25 pH for 200 pH),
+and at 300 pH the fast eye margin fails. The datasheet gives the details.
 
 ## Running it
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
 with the packages in `requirements.txt`, and `signoff`, the project's sign-off
-command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. Every
-configuration ends SIGNOFF PASS, and `signoff/pending` lists what is printed as
-unmet, the energy stretch row.
+command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. The four
+drawn blocks end SIGNOFF PASS, and `signoff/rouvane.toml` ends SIGNOFF OPEN,
+because `signoff/pending` lists its missed `rail_ripple` row. The list also holds
+the energy stretch row, which is printed as unmet and gates nothing.
 
 | Command | What it does |
 |---|---|
@@ -128,9 +151,10 @@ serve the design work and are not part of the tests.
 
 | Command | What it does |
 |---|---|
-| `make layout` | the GDS of the three drawn blocks, under `build/gds` |
+| `make layout` | the GDS of the four drawn blocks, under `build/gds` |
 | `make pictures` | the layout plots in `doc/` |
 | `make -j8 crossings` | each block's short bench, `eye25` and `startup` at the crossed corners of `signoff/crossings/rouvane.toml` |
+| `make -j8 interconnect` | `eye25` and `ac` at slow and fast with 0 to 300 pH between each output pad and the modulator, the series coil kept or retuned, written to `doc/interconnect.rst` |
 | `make -j8 model` | the `model` bench at the four corners and at vcc from 2.30 to 2.45 V at 0 C, then the model's long records and sweeps, written to `doc/model_record.rst` and the model's curves in `doc/` |
 | `make curves` | the datasheet's eye plots at tt and slow, from the last sign-off run |
 | `make times` | the CPU time of each bench and layout step of the last sign-off run |
@@ -141,7 +165,7 @@ serve the design work and are not part of the tests.
 |---|---|---|---|
 | `inp`, `inn` | input | CML, common mode vcc - 0.4 V, 200 mVppd and up | data |
 | `outp`, `outn` | output | 1.5 to 3.2 V | modulator terminals |
-| `vlp`, `vln` | supply | 2.6 to 3.2 V | load rails of `outp` and `outn` |
+| `vlp`, `vln` | supply | 2.6 to 3.2 V | load rails of `outp` and `outn`, each carrying its side's switched current |
 | `vcc`, `gnd` | supply | 2.5 V within 5% | buffer, predriver, bias |
 | `vref` | input | 0.500 V | bench reference; the swing is proportional to it |
 | `t5` to `t0` | static input | 0 or vcc | trim code, about 98 uA a step |
@@ -153,9 +177,9 @@ serve the design work and are not part of the tests.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit a block, and the top level `rouvane.sp` |
 | `layout/` | one klayout.db script for each drawn block, and the plot script |
-| `bench/` | ngspice benches, fixtures (modulator, pad, PRBS stimulus) and the measurement scripts |
+| `bench/` | ngspice benches, fixtures (modulator, pad, package, PRBS stimulus) and the measurement scripts |
 | `model/` | the Python model: its equations (`driver.py`), its block runs (`blocks.py`) and its long records (`record.py`) |
-| `signoff/` | the sign-off configurations (the driver and its three drawn blocks), the locked limits, the open items, and the crossed corners in `crossings/` |
+| `signoff/` | the sign-off configurations (the driver and its four drawn blocks), the locked limits, the open items, and the crossed corners in `crossings/` |
 | `tests/` | pytest cases of the measurement code, and in `faults/` the planted faults |
 | `doc/` | datasheet, design review, design failures, benches and plots |
 
