@@ -258,6 +258,10 @@ configuration includes the sign-off configuration, so it judges the same rows,
 and adds the corners below. Slow process at 85 C is the locked slow corner and
 slow process at 0 C the locked cold one.
 
+The results below come from the run made before the package, the decoupling
+cell and the damped output network went in. The crossings have not been run
+since, so they do not cover the present design.
+
 .. list-table::
    :header-rows: 1
 
