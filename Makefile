@@ -3,17 +3,18 @@ CONFIG := signoff/rouvane.toml
 PYTHON := python3
 BUILD := build/signoff/rouvane
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-LAYOUTS := outstage predriver inbuf decoupling
+LAYOUTS := outstage predriver inbuf decoupling casbias trimdac bias biasamp
 
-.PHONY: eye check test layout pictures curves model signoff pending stimulus times crossings interconnect clean
+.PHONY: eye check test layout pictures curves model signoff pending stimulus times crossings interconnect package settled clean
 
 # The main job: the 25 Gb/s eye at the typical corner, with its plot
 eye:
 	signoff sim $(CONFIG) eye25 --corner tt --out build/eye
 	$(PYTHON) bench/plot_eye.py --rate 25 build/eye/spec/eye25 doc/eye25_tt.png
 
-# The tests: the measurement code, then the whole sign-off of every configuration
-check: test layout signoff times pending
+# The tests: the layouts, the measurement code and the lane's budgets, then the
+# whole sign-off of every configuration
+check: layout test signoff times pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -80,9 +81,9 @@ pending:
 
 # Crossed corners, outside the sign-off (make -j8 crossings)
 CROSSING_CONFIG := signoff/crossings/rouvane.toml
-PROCESS_CROSSINGS := cold fast_hot_low slow_devices_fast_passives fast_devices_slow_passives
+PROCESS_CROSSINGS := cold fast_hot_low slow_devices_fast_passives fast_devices_slow_passives fast_hot_high slow_cold_high
 RAIL_CROSSINGS := rails_high rails_low
-BLOCK_BENCHES := outstage_ac predriver_ac inbuf_s11 ac s11 stb trim ends eye25
+BLOCK_BENCHES := outstage_ac predriver_ac inbuf_s11 casbias_dc trimdac_fullscale bias_master biasamp_gain decoupling_ac ac s11 stb trim ends eye25
 CROSSING_RUNS := $(foreach corner,$(PROCESS_CROSSINGS) $(RAIL_CROSSINGS),$(foreach bench,$(BLOCK_BENCHES),build/crossings/$(bench)@$(corner).log)) \
   $(foreach corner,$(PROCESS_CROSSINGS),build/crossings/startup@$(corner).log)
 
@@ -107,9 +108,35 @@ build/interconnect/%.log: | layout
 	@mkdir -p build/interconnect
 	-signoff sim $(CONFIG) eye25 ac --corner $(word 1,$(subst _, ,$*)) --at interconnect=$(word 2,$(subst _, ,$*))p --at series=$(word 3,$(subst _, ,$*))p --out build/interconnect/$* > $@ 2>&1
 
+# A capacitor across the load rail pins, eye25 at fast, outside the sign-off
+# (make -j4 package). A point is the capacitance in pF, and a run that
+# fails stops the target with the tail of its log.
+PACKAGE_CAPS := 150 300 450 600
+PACKAGE_RUNS := $(PACKAGE_CAPS:%=build/package/%/done)
+
+package: $(PACKAGE_RUNS)
+	$(PYTHON) bench/package.py build/package doc/package.rst
+
+build/package/%/done: | layout
+	@mkdir -p build/package
+	signoff sim $(CONFIG) eye25 --corner fast --at package_cap=$*p --out build/package/$* > build/package/$*.log 2>&1 || (tail -n 5 build/package/$*.log; exit 1)
+	touch $@
+
+# Eight PRBS7 periods at tt and fast, for the settled levels (make -j2 settled)
+RECORDS_CONFIG := signoff/records/rouvane.toml
+
+settled: build/settled/tt/done build/settled/fast/done
+	$(PYTHON) bench/settled.py build/settled doc/settled.rst
+
+build/settled/%/done: | layout
+	@mkdir -p build/settled
+	signoff sim $(RECORDS_CONFIG) settle25 --corner $* --out build/settled/$* > build/settled/$*.log 2>&1 || (tail -n 5 build/settled/$*.log; exit 1)
+	touch $@
+
 # Generated bench inputs, committed with their generators
 stimulus:
 	$(PYTHON) bench/prbs.py --rate 25 bench/prbs25.inc
+	$(PYTHON) bench/prbs.py --rate 25 --periods 8 bench/prbs25_long.inc
 	$(PYTHON) bench/prbs.py --rate 32 bench/prbs32.inc
 	$(PYTHON) bench/stress.py --probes bench/vce.inc
 

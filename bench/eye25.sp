@@ -14,7 +14,10 @@ vheld held 0 0
 bsourcep sourcep 0 v = vdd - 0.4 + 0.1*(v(data)*(1 - abs(v(held))) + v(held))
 bsourcen sourcen 0 v = vdd - 0.4 - 0.1*(v(data)*(1 - abs(v(held))) + v(held))
 
-.save v(modulatorp) v(modulatorn) v(vlp) v(vln)
+.save v(modulatorp) v(modulatorn) v(vlp) v(vln) v(gateoxide)
+
+* highest voltage on a gate-oxide decoupling bank: the rails, vcc, both cascode bases and nbias
+bgateoxide gateoxide 0 v = max(max(max(v(vlp), v(vln)), v(vcc)), max(max(v(xdut.casbp), v(xdut.casbn)), v(xdut.nbias)))
 
 .control
 set num_threads=1
@@ -46,8 +49,9 @@ foreach polarity 0 1
   meas tran rails_high max rails from=8.58n to=13.66n
   meas tran rails_low min rails from=8.58n to=13.66n
   meas tran rail_max_v max upper
+  meas tran gate_oxide_max_v max v(gateoxide)
   let rail_ripple_mv = 1000*(rails_high - rails_low)
-  print rail_ripple_mv rail_max_v
+  print rail_ripple_mv rail_max_v gate_oxide_max_v
 end
 rusage time
 .endc

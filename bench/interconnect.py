@@ -1,9 +1,11 @@
 """Interconnect sweep: eye, swing and bandwidth for each inductance between the output pads and the modulator."""
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from record import RecordError, values  # noqa: E402
 
 # Figures read from each point's sign-off table, and the limits that every point is held to
 FIGURES = {
@@ -34,20 +36,15 @@ def point(folder):
 def worst(folder):
     """{row: worst value} from a point's values.csv, the least for a minimum and the most for a maximum."""
     table = Path(folder) / "spec" / "values.csv"
-    if not table.is_file():
-        raise SweepError(f"{table}: no values, the run failed")
-    values = {}
-    with table.open() as handle:
-        for line in csv.DictReader(handle):
-            try:
-                values.setdefault(line["row"], []).append(float(line["value"]))
-            except (KeyError, ValueError):
-                raise SweepError(f"{table}: unreadable line {line}") from None
+    try:
+        found = values(table)
+    except RecordError as error:
+        raise SweepError(str(error)) from None
     result = {}
     for row, (_, _, least, most) in FIGURES.items():
-        if row not in values:
+        if row not in found:
             raise SweepError(f"{table}: no row {row}")
-        result[row] = min(values[row]) if least is not None else max(values[row])
+        result[row] = min(found[row]) if least is not None else max(found[row])
     return result
 
 

@@ -1,4 +1,5 @@
 """Reading the waveform tables that the benches write with wrdata."""
+import csv
 from pathlib import Path
 
 import numpy as np
@@ -30,3 +31,18 @@ def load(path):
     if np.any(np.diff(table[:, 0]) < 0):
         raise RecordError(f"{path}: time runs backwards")
     return {name.lower(): table[:, k] for k, name in enumerate(names)}
+
+
+def values(path):
+    """{row: [values]} of a signoff values.csv, every line of every row."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no values, the run failed")
+    found = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            try:
+                found.setdefault(line["row"], []).append(float(line["value"]))
+            except (KeyError, TypeError, ValueError):
+                raise RecordError(f"{path}: unreadable line {line}") from None
+    return found

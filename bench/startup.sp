@@ -49,7 +49,10 @@ bsettle__tail settle__tail 0 v = v(xdut.tail)
 bsettle__master settle__master 0 v = v(xdut.refsense)
 bsettle__casbiasp settle__casbiasp 0 v = v(vlp) - v(xdut.casbp)
 bsettle__casbiasn settle__casbiasn 0 v = v(vln) - v(xdut.casbn)
-.save v(settle__vcc) v(settle__vlp) v(settle__vln) v(settle__tail) v(settle__master) v(settle__casbiasp) v(settle__casbiasn)
+
+* highest voltage on a gate-oxide decoupling bank: the rails, vcc, both cascode bases and nbias
+bgateoxide gateoxide 0 v = max(max(max(v(vlp), v(vln)), v(vcc)), max(max(v(xdut.casbp), v(xdut.casbn)), v(xdut.nbias)))
+.save v(gateoxide) v(settle__vcc) v(settle__vlp) v(settle__vln) v(settle__tail) v(settle__master) v(settle__casbiasp) v(settle__casbiasn)
 
 .control
 set num_threads=1
@@ -59,6 +62,8 @@ foreach order 0 1 2
   alterparam order=$order
   reset
   tran 1n 12u 0 2n
+  meas tran gate_oxide_max_v max v(gateoxide)
+  print gate_oxide_max_v
   wrdata startup$order all
 end
 rusage time

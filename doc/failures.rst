@@ -335,3 +335,61 @@ package. The amplifier's Miller MIM is now 3.3 pF (from 8 pF), which gave
 4.00 us at cold with 59.1 degrees of phase margin at worst (fast), against
 78.3 degrees before (``signoff sim`` of ``startup`` and ``stb``). 4 pF gave
 4.50 us and 64.7 degrees, and 2.6 pF 3.55 us and 51.9 degrees.
+
+Gate-oxide decoupling limited by its gate resistance
+----------------------------------------------------
+
+To bring the lane under its MIM budget, the load rails now decouple to gnd
+through hv NMOS gate oxide. The kit's hv MOS model puts 35 ohm on the gate of
+every instance, plus about 1.7 ohm for each square of gate, and the extraction
+keeps every drawn finger as its own instance. A bank's series resistance is
+then about 52 ohm over its finger count, and a 38 mA step of the rail
+current across two such banks gives a step of the rail difference before any
+capacitance helps. In hand runs of a supply model (the package, the banks and a
+switched current source at fast), 30 fingers a rail gave 130 to 190 mV of
+ripple whatever their size, and 48 to 56 fingers 96 to 125 mV. A
+``signoff sim`` of ``eye25`` at fast with the schematic bank gave 168 mV with
+24 fingers of 200 x 20 um a rail and two MIMs across the rails, 103.5 mV with
+48 fingers of 150 x 15 um and no MIM, and 94.4 mV with one 8.2 pF MIM added.
+The cell now holds 48 fingers a rail, 4 on ``vcc`` and that MIM, which is as
+many fingers as the 55% Activ limit allows in about 0.45 mm2. The ripple row
+stays open. The eye ratio at fast rose to 0.90 with the bank's damping.
+
+TopMetal1 too wide for its slits
+--------------------------------
+
+The first drawn bank joined the MIM's top plate to the ``vlp`` bands with a
+strap as wide as the plate, about 73 um of TopMetal1, which fails the kit's
+Slt.c.TM1 (at most 30 um without slits). The strap is now 20 um wide.
+
+Bias cell rules
+---------------
+
+The first ``bias`` layout failed three rules. Via1 on the master rsil's upper
+head reached below the head's Metal1 (V1.c1), because the source bus started
+under the head. The master sat about 150 um from the only substrate tie, under
+the foot of the column (LU.b asks for 20 um). The nbias label had its own via
+stack over the nbias pad's, and the two Via2 arrays overlapped (V2.b). The
+source bus now starts at the head, a tie stands beside the master on the gnd
+riser, and the label sits on the pad's own Metal2.
+
+Bias amplifier implants
+-----------------------
+
+In the first ``biasamp`` layout the input pair's dummies sat 0.6 um from the
+pair, so the PMOS cells' own pSD shapes were 0.24 um apart, under the 0.31 um
+of pSD.b. One pSD shape now covers the pair and its dummies.
+
+Cascode bias level with fewer sink fingers
+------------------------------------------
+
+Drawn with four fingers of 34 um instead of seventeen of 8 um, the ``casbias``
+sink carries about 2.4% less at the same nbias (3.23 mA against 3.31 mA at
+tt), since neither matches the master's 10 um fingers exactly. The base then
+sits 0.715 V under its rail instead of 0.731 V. The output resistance and the
+driver's rows are unchanged (``ac`` at slow 291 ohm, ``startup`` at cold
+3.41 us, on the drawn cell), so the sink stays as drawn and its comment states
+the level. Two rules failed on the way: the clamp follower's body tie sat
+0.4 um inside its NWell against the 0.62 um of NW.e1 for a tie inside
+ThickGateOx, and two via stacks to gnd overlapped (V1.b). The NWell is wider
+and one stack serves both.

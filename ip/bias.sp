@@ -6,7 +6,13 @@
 * this device with w and ng times k over rsil w = k x 2u, l = 143u.
 xmaster vcc nbias refsense gnd sg13_hv_nmos w=40u l=0.5u ng=4
 xrmaster refsense gnd gnd rsil w=2u l=143u $ 500 ohm at tt, so vref over it is 1.00 mA
-xcnbias nbias gnd cap_cmim w=52u l=52u $ 4 pF decouples the shared gate line from the sinks' drain edges
+
+* nbias decoupling, gate oxide with about 1.4 V on the gate
+* It holds the shared gate line against the sinks' drain edges.
+xdecouple1 gnd nbias gnd gnd sg13_hv_nmos w=40u l=10u ng=1  $ 1.8 pF a finger, 7 pF and 9 ohm in all
+xdecouple2 gnd nbias gnd gnd sg13_hv_nmos w=40u l=10u ng=1
+xdecouple3 gnd nbias gnd gnd sg13_hv_nmos w=40u l=10u ng=1
+xdecouple4 gnd nbias gnd gnd sg13_hv_nmos w=40u l=10u ng=1
 
 * servoref = 0.7 vref
 * Ten equal rppd units, three above the tap and seven below, so the ratio

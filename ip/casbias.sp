@@ -1,16 +1,24 @@
 * Cascode base bias, one per load rail
 .subckt casbias rail casb nbias gnd
 
-* Base level, 0.75 V under the rail
+* Base level, about 0.72 V under the rail
 xload rail casb gnd rsil w=5u l=157u                 $ 220 ohm, 291 ohm at slow
-xsink casb nbias source gnd sg13_hv_nmos w=136u l=0.5u ng=17  $ 3.4 mA at the nbias density
+xsink casb nbias source gnd sg13_hv_nmos w=136u l=0.5u ng=4  $ 3.4 times the master, four wide fingers give 3.2 mA at tt
 xsense source gnd gnd rsil w=6.8u l=143u
 
-* Decoupling to the rail
-xcap1 casb rail cap_cmim w=44u l=44u                 $ 4 x 2.9 pF, over 10 pF at cap_bcs
-xcap2 casb rail cap_cmim w=44u l=44u
-xcap3 casb rail cap_cmim w=44u l=44u
-xcap4 casb rail cap_cmim w=44u l=44u
+* Decoupling to gnd
+* Gate oxide of the hv NMOS, channel inverted with 1.85 to 2.45 V on the gate.
+* A bank from casb to its rail would sit at 0.75 V, at the hv threshold, and
+* hold little charge. Each instance carries the model's 35 ohm of gate
+* resistance, so the eight give 4.4 ohm in series with 14 pF.
+xdecouple1 gnd casb gnd gnd sg13_hv_nmos w=40u l=10u ng=1   $ 1.8 pF a finger, 14 pF in all
+xdecouple2 gnd casb gnd gnd sg13_hv_nmos w=40u l=10u ng=1
+xdecouple3 gnd casb gnd gnd sg13_hv_nmos w=40u l=10u ng=1
+xdecouple4 gnd casb gnd gnd sg13_hv_nmos w=40u l=10u ng=1
+xdecouple5 gnd casb gnd gnd sg13_hv_nmos w=40u l=10u ng=1
+xdecouple6 gnd casb gnd gnd sg13_hv_nmos w=40u l=10u ng=1
+xdecouple7 gnd casb gnd gnd sg13_hv_nmos w=40u l=10u ng=1
+xdecouple8 gnd casb gnd gnd sg13_hv_nmos w=40u l=10u ng=1
 
 * Power-up clamp
 * While nbias is low, the clamp follower drives the sink's own sense resistor
@@ -27,7 +35,7 @@ xhold level gnd cap_cmim w=10u l=10u
 xspeedup rail level cap_cmim w=40u l=40u             $ 2.4 pF, so level follows a 1 us rail ramp
 xlift clamp nbias level level sg13_hv_pmos w=12u l=1u $ strong enough to follow a 1 us rail ramp into the 1 pF
 xdrop clamp nbias gnd gnd sg13_hv_nmos w=0.5u l=10u   $ weak, holds the clamp gate at gnd in operation
-xclamp casb clamp source gnd sg13_hv_nmos w=200u l=0.5u ng=20
+xclamp casb clamp source gnd sg13_hv_nmos w=200u l=0.5u ng=4
 xslow clamp gnd cap_cmim w=26u l=26u                  $ 1 pF, so the clamp lets go only after the sink is up
 
 .ends casbias

@@ -1,5 +1,4 @@
-# Supply decoupling layout: MIM banks across the load rails and to ground (ip/decoupling.sp)
-import math
+# Supply decoupling layout: hv NMOS gate-oxide banks from the rails to gnd (ip/decoupling.sp)
 import os
 import sys
 
@@ -9,52 +8,75 @@ sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-# Units and sizes, as in ip/decoupling.sp
-UNDAMPED = 6                                   # xundamped, vlp over vln
-DAMPED = 12                                     # xdamped, vlp over damp
-DAMPING = 4                                     # xdamping, rppd from damp to vln
-COMMON_P = 1                                    # xcommonp, vlp over gnd
-COMMON_N = 1                                    # xcommonn, vln over gnd
-SUPPLY = 1                                      # xsupply, vcc over gnd
-MIM = {"w": "74u", "l": "74u"}
-DAMPING_RES = {"w": "50u", "l": "2.04u"}
-TIE = {"w": "20u", "l": "2u"}                   # ptap1 under the gnd port
+# Banks, as in ip/decoupling.sp
+FINGER_WIDTH, FINGER_LENGTH = 150.0, 15.0
+RAIL_FINGERS = 48                   # xrailp, xrailn
+SUPPLY_FINGERS = 4                  # xsupply
+MIM = {"w": "74u", "l": "74u"}      # xacross, vlp over vln
+FINGERS_A_DEVICE = 12               # one nmosHV PCell holds twelve fingers of a rail bank
+COLUMNS = RAIL_FINGERS // FINGERS_A_DEVICE
 
-# Current capacity from the process specification (11 years at 105 C):
-# Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via on Via1 to Via4.
-# A strap carries at most 40 mA of ripple, so every strap and port stack is
-# 25 um wide with a quarter in hand, and a port stack holds far more than the
-# 125 vias a level that it needs.
-RIPPLE = 40.0
-METAL_DENSITY = 2.0
-
-# Floor plan, in um. The two banks stand in columns of BANK_ROWS MIMs, the
-# undamped bank on the left, with the damping resistors in the band between
-# them. The MIMs to ground make one row under both banks.
-BANK_ROWS = 6
-GAP = 2.0               # MIM to MIM
-EDGE_GAP = 3.0          # port stack to the nearest plate
-PORT_GAP = 3.0          # port stack to port stack
-HEAD_GAP = 0.5          # Metal5 from a plate to a damping resistor's head
-VIA_PITCH = 0.41
-ARRAY_PITCH = 0.48      # one direction of a via array over 3 x 3 (Vn.b1)
-VIA_SIZE = 0.19
-TOP_VIA_PITCH = 0.84
+# Floor plan, in um. Two rows of four devices, vln below and vlp above, each
+# device with a gate bus under and over it into its rail's bands. The MIM
+# stands at the end of the vln row and the vcc device at the end of the vlp
+# row, whose bands stay on Metal3 so that vlp passes over them on
+# TopMetal1 to the MIM's top plate. gnd runs up the gaps between
+# devices on Metal2 spines, over a substrate tie each, and across every
+# device on Metal2 straps that pick up the sources and drains.
+PORT_WIDTH = 20.0       # rail port stacks on the left edge
+GAP = 24.0              # device to device, holds a gnd spine and its tie
+SPINE = 8.0             # gnd spine on Metal2
+BAND = 30.0             # rail band on Metal3 to TopMetal1
+BAND_GAP = 2.0          # band to device outline
+ROW_GAP = 20.0          # vln row's top band to vlp row's bottom band
+GROUND = 12.0           # gnd bus along the bottom edge
+STRAP = 3.0             # source and drain strap on Metal2
+STRAPS = 6              # straps a device
+VIA = 0.19
+VIA_SPACE = 0.29
+TOP_VIA, TOP_VIA_SPACE = 0.42, 0.42
 GRID = 0.005
-R0, R90 = 0, 1
+ACTIV_LIMIT = 0.55      # the chip's Activ maximum, held by this cell alone
 
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("decoupling")
 
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-          "Metal5": (67, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "Metal2.label": (10, 25)}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+          "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "Metal2.label": (10, 25)}
 LAYER = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+BAND_METALS = ["Metal3", "Metal4", "Metal5", "TopMetal1"]
+BAND_CUTS = [("Via3", VIA, VIA_SPACE, 0.06), ("Via4", VIA, VIA_SPACE, 0.06),
+             ("TopVia1", TOP_VIA, TOP_VIA_SPACE, 0.42)]
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(LAYER[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                            snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space, enclosure, rows=None):
+    """An array of cuts centred in one outline; rows caps the count across y."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    pitch = size + space
+    columns = int((x2 - x1 - 2 * enclosure + space) / pitch + 1e-6)
+    count = int((y2 - y1 - 2 * enclosure + space) / pitch + 1e-6)
+    if rows is not None:
+        count = min(count, rows)
+    if columns < 1 or count < 1:
+        raise RuntimeError(f"no room for {layer} in {(x1, y1, x2, y2)}")
+    left = (x1 + x2 - columns * pitch + space) / 2
+    bottom = (y1 + y2 - count * pitch + space) / 2
+    for i in range(columns):
+        for j in range(count):
+            box(layer, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
 
 
 def device(name, params):
@@ -64,169 +86,165 @@ def device(name, params):
     return cell
 
 
-def place(cell, x, y, rotation=R0):
-    trans = db.DTrans(rotation, False, snap(x), snap(y))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return trans
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
 
 
-def box(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                                            snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def shapes(cell, layer, trans=db.DTrans()):
+def shapes(cell, layer):
     found = []
     iterator = cell.begin_shapes_rec(LAYER[layer])
     while not iterator.at_end():
         if not iterator.shape().is_text():
-            found.append(iterator.shape().dbbox().transformed(iterator.dtrans()).transformed(trans))
+            found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
         iterator.next()
-    return found
+    return sorted(found, key=lambda shape: (shape.left, shape.bottom))
 
 
-def vias(span, pitch=VIA_PITCH):
-    # the stack's metal reaches 0.05 um beyond its outer vias
-    return max(1, int((span - 0.1 - VIA_SIZE) / pitch) + 1)
-
-
-def port(lower, upper, x1, y1, x2, y2):
-    """A port stack: the metals from lower to upper over one outline, filled with vias."""
-    for layer in METALS[METALS.index(lower):METALS.index(upper) + 1]:
+def band(x1, y1, x2, y2, rows=2):
+    """Metal3 to TopMetal1 over one outline, joined by a few rows of cuts on every level."""
+    for layer in BAND_METALS:
         box(layer, x1, y1, x2, y2)
-    width, height = abs(x2 - x1) - 1.0, abs(y2 - y1) - 1.0
-    params = {"b_layer": lower, "t_layer": upper,
-              "vn_columns": vias(width, ARRAY_PITCH), "vn_rows": vias(height)}
-    if upper == "TopMetal1":
-        params["vt1_columns"] = int((width - 1.26) / TOP_VIA_PITCH) + 1
-        params["vt1_rows"] = int((height - 1.26) / TOP_VIA_PITCH) + 1
-    stack = device("via_stack", params)
-    if stack.dbbox().width() > width or stack.dbbox().height() > height:
-        raise RuntimeError(f"the via stack {params} overfills its port")
-    place(stack, (x1 + x2) / 2, (y1 + y2) / 2)
+    for layer, size, space, enclosure in BAND_CUTS:
+        cuts(layer, x1, y1, x2, y2, size, space, enclosure, rows)
 
 
 def label(text, x, y):
     top.shapes(LAYER["Metal2.label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
 
+def bank(fingers, x, y):
+    """An nmosHV of gate-oxide fingers at x, y with its gate buses under and
+    over it on Metal2, and Metal2 straps over its sources and drains reaching
+    into the gaps on both sides. Returns the device outline."""
+    cell = device("nmosHV", {"w": f"{fingers * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u", "ng": fingers})
+    place(cell, x, y)
+    gates = [g.moved(db.DVector(x, y)) for g in shapes(cell, "GatPoly")]
+    strips = [s.moved(db.DVector(x, y)) for s in shapes(cell, "Metal1")]
+    if len(gates) != fingers or len(strips) != fingers + 1:
+        raise RuntimeError("unexpected nmosHV fingers")
+    outline = cell.dbbox().moved(db.DVector(x, y))
+    left, right = gates[0].left, gates[-1].right
+    bottom, height = y, FINGER_WIDTH
+
+    # Gate bars at both ends, contacted along every finger, and a gate bus
+    # on Metal2 into the rail's band, which starts BAND_GAP beyond the end
+    # The kit's model takes the gate as contacted at both ends.
+    for sign, edge in ((-1, bottom), (1, bottom + height)):
+        box("GatPoly", left, edge + sign * 0.18, right, edge + sign * 1.6)
+        box("Metal1", left, edge + sign * 0.3, right, edge + sign * 1.5)
+        for gate in gates:
+            cuts("Cont", gate.left + 0.07, edge + sign * 0.46, gate.right - 0.07, edge + sign * 0.62,
+                 0.16, 0.2, 0.0)
+        cuts("Via1", left, edge + sign * 1.14, right, edge + sign * 1.33, VIA, VIA_SPACE, 0.0)
+        band_edge = edge + sign * BAND_GAP
+        box("Metal2", left, edge + sign * 1.05, right, band_edge + sign * BAND / 2)
+        cuts("Via2", left, band_edge, right, band_edge + sign * BAND / 2, VIA, VIA_SPACE, 0.06, rows=4)
+
+    # Sources and drains to the gnd straps
+    span = height - 2 * STRAP
+    for index in range(STRAPS):
+        strap_bottom = bottom + STRAP + (index + 0.5) * span / STRAPS - STRAP / 2
+        box("Metal2", left - GAP / 2, strap_bottom, right + GAP / 2, strap_bottom + STRAP)
+        for strip in strips:
+            centre = strip.center().x
+            box("Metal1", centre - 0.145, strap_bottom, centre + 0.145, strap_bottom + STRAP)
+            cuts("Via1", centre - 0.145, strap_bottom, centre + 0.145, strap_bottom + STRAP,
+                 VIA, VIA_SPACE, 0.05)
+    return outline, (left, right)
+
+
+# Device outlines, from one placed probe of each size
+rail_probe = device("nmosHV", {"w": f"{FINGERS_A_DEVICE * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u",
+                               "ng": FINGERS_A_DEVICE})
+supply_probe = device("nmosHV", {"w": f"{SUPPLY_FINGERS * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u",
+                                 "ng": SUPPLY_FINGERS})
+rail_width = rail_probe.dbbox().width()
+supply_width = supply_probe.dbbox().width()
+row_height = 2 * (BAND + BAND_GAP) + FINGER_WIDTH
+
+
+def column_x(column):
+    return PORT_WIDTH + GAP + column * (rail_width + GAP) - rail_probe.dbbox().left
+
+
+# Rows: vln on the bottom with the MIM at its end, vlp above it with the vcc device
+rows = {"vln": GROUND, "vlp": GROUND + row_height + ROW_GAP}
+device_left = column_x(0) + rail_probe.dbbox().left
+device_right = column_x(COLUMNS - 1) + rail_probe.dbbox().right
+supply_x = device_right + GAP - supply_probe.dbbox().left
+cell_right = supply_x + supply_probe.dbbox().right + GAP
+cell_top = rows["vlp"] + row_height
+
+for net, row_y in rows.items():
+    device_y = row_y + BAND + BAND_GAP
+    for column in range(COLUMNS):
+        bank(FINGERS_A_DEVICE, column_x(column), device_y)
+    # rail bands under and over the row, each a port stack on the left edge
+    for band_y in (row_y, device_y + FINGER_WIDTH + BAND_GAP):
+        band(0, band_y, device_right, band_y + BAND)
+    label(net, PORT_WIDTH / 2, row_y + BAND / 2)
+
+# vcc device at the end of the vlp row, its two Metal3 bands joined at the right edge
+supply_y = rows["vlp"] + BAND + BAND_GAP
+bank(SUPPLY_FINGERS, supply_x, supply_y)
+supply_left = supply_x + shapes(supply_probe, "GatPoly")[0].left
+supply_right = supply_x + shapes(supply_probe, "GatPoly")[-1].right
+for band_y in (rows["vlp"], supply_y + FINGER_WIDTH + BAND_GAP):
+    box("Metal3", supply_left, band_y, supply_right, band_y + BAND)
+box("Metal3", supply_right - 4.0, rows["vlp"], cell_right, cell_top)
+port_bottom = cell_top - BAND
+box("Metal2", cell_right - PORT_WIDTH / 2, port_bottom, cell_right, port_bottom + BAND)
+cuts("Via2", cell_right - PORT_WIDTH / 2, port_bottom, cell_right, port_bottom + BAND, VIA, VIA_SPACE, 0.06)
+label("vcc", cell_right - PORT_WIDTH / 4, port_bottom + BAND / 2)
+
+# MIM at the end of the vln row: Metal5 bottom plate on the vln row's upper
+# band, TopMetal1 top plate up to the vlp row's lower band
 mim = device("cmim", MIM)
-resistor = device("rppd", DAMPING_RES)
-side = shapes(mim, "MIM")[0].width()
-RIM = -shapes(mim, "Metal5")[0].left            # Metal5 bottom plate beyond the MIM
-INSET = shapes(mim, "TopMetal1")[0].left        # TopMetal1 top plate inside the MIM
-STRAP = snap(1.25 * RIPPLE / METAL_DENSITY)
+plate = shapes(mim, "MIM")[0]
+rim = -shapes(mim, "Metal5")[0].left
+vln_band = rows["vln"] + row_height - BAND
+mim_x = device_right + GAP + rim
+mim_y = vln_band + BAND - plate.height() - rim
+place(mim, mim_x, mim_y)
+box("Metal5", device_right, vln_band, mim_x, vln_band + BAND)
+top_plate = shapes(mim, "TopMetal1")[0].moved(db.DVector(snap(mim_x), snap(mim_y)))
+# TopMetal1 wider than 30 um would need slits
+riser = (top_plate.center().x - 10.0, top_plate.center().x + 10.0)
+box("TopMetal1", riser[0], top_plate.top - 5.0, riser[1], rows["vlp"] + BAND)
+box("TopMetal1", device_right, rows["vlp"], riser[1], rows["vlp"] + BAND)
 
-# Slots: (column, row) holds the top and bottom plate nets of one MIM.
-# Each bank fills its columns from the band outwards, so that the columns
-# beside the resistors are full, and a short column starts at the bottom.
-undamped_columns = math.ceil(UNDAMPED / BANK_ROWS)
-columns = undamped_columns + math.ceil(DAMPED / BANK_ROWS)
-slots = {}
-for index in range(UNDAMPED):
-    slots[(undamped_columns - 1 - index // BANK_ROWS, 1 + index % BANK_ROWS)] = ("vlp", "vln")
-for index in range(DAMPED):
-    slots[(undamped_columns + index // BANK_ROWS, 1 + index % BANK_ROWS)] = ("vlp", "damp")
-ground_row = [("vln", "gnd")] * COMMON_N + [("vlp", "gnd")] * COMMON_P + [("vcc", "gnd")] * SUPPLY
-if len(ground_row) > columns or not (COMMON_N and SUPPLY):
-    raise RuntimeError("the ground row holds the commonn MIMs first and at least one supply MIM")
-for column, nets in enumerate(ground_row):
-    slots[(column, 0)] = nets
+# Rail ports on the left edge, Metal2 pads under the bands' ends
+for net, row_y in rows.items():
+    for band_y in (row_y, row_y + row_height - BAND):
+        box("Metal2", 0, band_y, PORT_WIDTH, band_y + BAND)
+        cuts("Via2", 0, band_y, PORT_WIDTH, band_y + BAND, VIA, VIA_SPACE, 0.06)
 
-# The band between the banks: plate, Metal5 to a head, resistor, head, Metal5, plate
-heads = sorted(shapes(resistor, "Metal1", db.DTrans(R90, False, 0, 0)), key=lambda bar: bar.left)
-head_pitch = heads[1].center().x - heads[0].center().x
-band = head_pitch + 2 * (RIM + HEAD_GAP)
+# gnd spines between the devices, each over its substrate tie, on a bus along the bottom
+tie = device("ptap1", {"w": "3u", "l": f"{FINGER_WIDTH}u"})
+tie_metal = shapes(tie, "Metal1")[0]
+spines = [(column_x(column) + rail_probe.dbbox().left - GAP / 2, cell_top) for column in range(COLUMNS)]
+spines.append((device_right + GAP / 2, cell_top))
+for index, (centre, spine_top) in enumerate(spines):
+    box("Metal2", centre - SPINE / 2, 0, centre + SPINE / 2, spine_top)
+    for net, row_y in rows.items():
+        if index == COLUMNS and net == "vln":
+            continue
+        tie_y = row_y + BAND + BAND_GAP
+        x = centre - tie.dbbox().center().x
+        place(tie, x, tie_y - tie.dbbox().bottom)
+        metal = tie_metal.moved(db.DVector(snap(x), snap(tie_y - tie.dbbox().bottom)))
+        cuts("Via1", metal.left, metal.bottom, metal.right, metal.top, VIA, VIA_SPACE, 0.05)
+box("Metal2", 0, 0, cell_right, GROUND - BAND_GAP)
+label("gnd", PORT_WIDTH / 2, (GROUND - BAND_GAP) / 2)
 
-
-def mim_x(column):
-    return STRAP + EDGE_GAP + RIM + column * (side + GAP) + (band - GAP if column >= undamped_columns else 0)
-
-
-def mim_y(row):
-    return STRAP + EDGE_GAP + RIM + row * (side + GAP)
-
-
-# MIMs
-for (column, row) in slots:
-    place(mim, mim_x(column), mim_y(row))
-
-
-# Plates joined to their neighbours of the same net, corners included
-def plate(slot, grow):
-    x, y = mim_x(slot[0]), mim_y(slot[1])
-    return db.DBox(x - grow, y - grow, x + side + grow, y + side + grow)
-
-
-for layer, grow, which in (("TopMetal1", -INSET, 0), ("Metal5", RIM, 1)):
-    for (column, row), nets in slots.items():
-        here = plate((column, row), grow)
-        right, above, corner = (column + 1, row), (column, row + 1), (column + 1, row + 1)
-        same = {slot: slot in slots and slots[slot][which] == nets[which] for slot in (right, above, corner)}
-        if same[right]:
-            box(layer, here.right, here.bottom, plate(right, grow).left, here.top)
-        if same[above]:
-            box(layer, here.left, here.top, here.right, plate(above, grow).bottom)
-        if all(same.values()):
-            box(layer, here.right, here.top, plate(right, grow).left, plate(above, grow).bottom)
-
-# Damping resistors spread along the band, damp on the right head and vln on the left
-band_left = mim_x(undamped_columns - 1) + side
-band_right = mim_x(undamped_columns)
-bank_bottom = mim_y(1)
-bank_height = BANK_ROWS * (side + GAP) - GAP
-pitch = bank_height / DAMPING
-width = float(DAMPING_RES["w"].rstrip("u"))
-if width + 2.0 > pitch:
-    raise RuntimeError(f"{DAMPING} resistors {width} um wide do not fit along the band")
-head_vias = device("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 1,
-                                 "vn_rows": vias(heads[0].height())})
-head_half = head_vias.dbbox().width() / 2
-for index in range(DAMPING):
-    centre = bank_bottom + (index + 0.5) * pitch
-    x = band_left + RIM + HEAD_GAP - heads[0].center().x
-    y = snap(centre - heads[0].center().y)
-    place(resistor, x, y, R90)
-    left, right = (bar.moved(db.DVector(snap(x), y)) for bar in heads)
-    for bar in (left, right):
-        place(head_vias, bar.center().x, bar.center().y)
-    box("Metal5", band_left, left.bottom, left.center().x + head_half, left.top)
-    box("Metal5", right.center().x - head_half, right.bottom, band_right, right.top)
-
-# vln port on the left edge, facing the ground row and the first bank row:
-# the commonn top plates on TopMetal1, the undamped bottom plates on Metal5
-ground_plate_top = mim_y(0) + side - INSET
-bank_plate_bottom = mim_y(1) - RIM
-vln_top = bank_plate_bottom + STRAP
-port("Metal2", "TopMetal1", 0, ground_plate_top - STRAP, STRAP, vln_top)
-box("TopMetal1", STRAP, ground_plate_top - STRAP, mim_x(0) + INSET + 1.0, ground_plate_top)
-box("Metal5", STRAP, bank_plate_bottom, mim_x(0), vln_top)
-label("vln", 1.0, (ground_plate_top + bank_plate_bottom) / 2)
-
-# vlp port just above it, on the first bank row's top plates
-vlp_bottom = vln_top + PORT_GAP
-first = min(column for column, row in slots if row == 1)
-port("Metal2", "TopMetal1", 0, vlp_bottom, STRAP, vlp_bottom + STRAP)
-box("TopMetal1", STRAP, vlp_bottom, mim_x(first) + INSET + 1.0, vlp_bottom + STRAP)
-label("vlp", 1.0, vlp_bottom + STRAP / 2)
-
-# vcc and gnd ports on the bottom edge, under the first supply MIM
-supply_x = mim_x(COMMON_N + COMMON_P) + (side - 2 * STRAP - PORT_GAP) / 2
-gnd_x = supply_x + STRAP + PORT_GAP
-port("Metal2", "TopMetal1", supply_x, 0, supply_x + STRAP, STRAP)
-box("TopMetal1", supply_x, STRAP, supply_x + STRAP, mim_y(0) + INSET + 1.0)
-label("vcc", supply_x + STRAP / 2, 1.0)
-
-# The substrate tie sits under the gnd port's Metal1
-tie = device("ptap1", TIE)
-tie_box = tie.dbbox()
-place(tie, gnd_x + (STRAP - tie_box.width()) / 2 - tie_box.left, STRAP / 2 - tie_box.center().y)
-port("Metal1", "Metal5", gnd_x, 0, gnd_x + STRAP, STRAP)
-box("Metal5", gnd_x, STRAP, gnd_x + STRAP, mim_y(0))
-label("gnd", gnd_x + STRAP / 2, 1.0)
+# Activ held under the chip's maximum over this cell
+outline = db.DBox(0, 0, cell_right, cell_top)
+activ = db.Region(top.begin_shapes_rec(LAYER["Activ"])).merged().area() * layout.dbu ** 2
+if activ > ACTIV_LIMIT * outline.area():
+    raise RuntimeError(f"Activ {activ:.0f} um2 is over {ACTIV_LIMIT:.0%} of {outline.area():.0f} um2")
 
 if len(layout.top_cells()) != 1:
     raise RuntimeError("stray top cells: " + ", ".join(cell.name for cell in layout.top_cells()))
 layout.write(sys.argv[1])
-outline = top.dbbox()
-print(f"decoupling {outline.width():.2f} x {outline.height():.2f} um, {outline.area():.0f} um2")
+print(f"decoupling {outline.width():.2f} x {outline.height():.2f} um, {outline.area():.0f} um2, "
+      f"Activ {activ:.0f} um2 ({activ / outline.area():.1%})")
