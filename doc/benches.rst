@@ -28,7 +28,9 @@ Fixtures
    * - package (``package.inc``)
      - 0.5 nH and 0.1 ohm from each source to the ``vcc``, ``vlp`` and ``vln``
        pins. Every bench with the modulator feeds the supplies through it, and
-       so does ``startup``. Power is taken at the sources.
+       so does ``startup``. Power is taken at the sources. A capacitor across
+       the ``vlp`` and ``vln`` pins, ``package_cap``, is zero in the sign-off
+       and set by the package record run.
    * - interconnect
      - An inductor from each modulator pad to the modulator, ``interconnect``,
        zero in the sign-off. ``eye25`` and ``ac`` measure at the modulator and
@@ -57,8 +59,9 @@ Benches and figures
        ``vce_other_max``, ``held_midpoint_v``, ``data_midpoint_v``,
        ``bias_shift_mv``, ``rail_ripple_mv`` (peak to peak of ``vlp - vln`` at
        the pins over the last pattern period), ``rail_max_v`` (the highest
-       voltage on either rail pin over the run), each printed for both
-       polarities
+       voltage on either rail pin over the run), ``gate_oxide_max_v`` (the
+       highest voltage on any gate-oxide decoupling bank: the rails, ``vcc``,
+       both cascode bases and nbias), each printed for both polarities
    * - ``eye32``
      - The same holds, then one PRBS7 period at 32 Gb/s (132 bits), pol = 0.
      - ``eye_ratio``
@@ -88,12 +91,16 @@ Benches and figures
    * - ``startup``
      - All supplies ramped in 1 us with the input held, then the load rails
        5 us ahead of vcc and vref, then the reverse.
-     - ``settle_us`` (first order), ``vce_cascode_max`` and
-       ``vce_other_max`` (every order)
+     - ``settle_us`` (first order), ``vce_cascode_max``,
+       ``vce_other_max`` and ``gate_oxide_max_v`` (every order)
    * - ``trim``
      - A DC sweep of the trim code from 0 to 63 with the input held so that
-       the trimmed side conducts, both polarities, four mismatch samples at
-       typical.
+       the trimmed side conducts and the photocurrent off, both polarities,
+       four mismatch samples at typical. Each step is read from the trimmed
+       side's load drop, which survives the extraction where device currents
+       do not. A known 100 uA drawn from the trimmed output at codes 0 and 63
+       gives the load's resistance at both ends, since it moves by about 2%
+       over the range.
      - ``trim_lsb_ua``, ``trim_step_min``, ``trim_step_max``
    * - ``ends``
      - Both load rails at 3.2 V, trim codes 0 and 63 in both polarities, each
@@ -171,13 +178,14 @@ datasheet includes, and the model's curves in ``doc/``.
 Drawn blocks
 ------------
 
-The output stage, the predriver, the input buffer and the supply decoupling are
-drawn by the scripts in ``layout/`` (``make layout`` writes their GDS under
-``build/gds``). Every bench of ``signoff/rouvane.toml`` simulates their
-extracted netlists, with capacitance only, while ``casbias``, ``trimdac``,
-``bias``, ``biasamp`` and the coil models stay schematic. Each drawn block also has a configuration of its
-own, which runs the kit's DRC, LVS and extraction and one bench on the block
-alone, loaded by its next stage.
+Every leaf block is drawn by a script in ``layout/`` (``make layout`` writes
+their GDS under ``build/gds``): the output stage, the predriver, the input
+buffer, the supply decoupling, the cascode bias, the trim DAC, the bias and the
+bias amplifier. Every bench of ``signoff/rouvane.toml`` simulates their
+extracted netlists, with capacitance only, and only the coil models stay
+schematic. The top level's wiring between the blocks is still the schematic's.
+Each drawn block also has a configuration of its own, which runs the kit's DRC,
+LVS and extraction and one bench on the block alone, loaded by its next stage.
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +212,45 @@ alone, loaded by its next stage.
        1 V of AC across them at 10 MHz, and the capacitance from the current
        into its ``vlp`` port.
      - ``rail_capacitance``, at least 125 pF
+   * - ``signoff/casbias.toml``
+     - ``casbias_dc``: the rail at vload + 0.5 V, nbias from a copy of the bias
+       master, and a cascode npn13G2 (Nx = 10) on ``casb`` carrying 15 mA into
+       the output stage's load rsil; a 1 kHz test current into ``casb``.
+     - ``casbias_resistance``, at most 300 ohm
+   * - ``signoff/trimdac.toml``
+     - ``trimdac_fullscale``: the DAC into the output stage's cascodes on
+       bench rails, codes 0 and 63 in both polarities, and the master's current.
+     - ``trim_fullscale``, full-scale current over 63 times the master's,
+       0.90 to 1.10
+   * - ``signoff/bias.toml``
+     - ``bias_master``: the reference loop closed by a schematic ``biasamp``,
+       with about 2.8 mm of sink gates on nbias, and a copy of the master's
+       rsil for the resistance that vref sees.
+     - ``master_current``, master current over vref across that rsil, 0.98 to
+       1.02
+   * - ``signoff/biasamp.toml``
+     - ``biasamp_gain``: the amplifier driving the schematic ``bias`` cell (the
+       master, its rsil and the nbias bank), the loop closed at DC by a 1 GH
+       coil.
+     - ``biasamp_gain``, open-loop gain at least 70 dB
+
+The matching that each new block needs is drawn in. The trim DAC's 63 units
+and its master stand in one array of two rows of 32 with a dummy at each row's
+end and rows of dummy resistors along both edges, each bit on pairs of places
+that are point-symmetric about the array's centre, so a linear gradient
+cancels for every bit. Each unit keeps its own rppd under it and stays its own
+instance, so every unit draws its own mismatch. The steering pair is mirrored
+about the replica's centre line. The bias amplifier's input pair and its mirror
+are each a row of A B B A with a dummy at each end, and the top level places
+the one cell three times. The bias cell's ten divider units stand in one row
+between two dummies, the three units above the tap at places 2, 6 and 9 of ten,
+so a linear gradient moves the tap by 0.07 of its change over one place. The
+master sits beside the top end of its rsil. The cascode bias is one cell placed
+once for each rail.
+
+Static devices (sinks, trim units, switches, decoupling) are drawn with few,
+wide fingers, because the extraction makes every finger its own device and
+every device costs time in every transient of the driver.
 
 ``signoff/outstage.toml`` also plants a fault from ``tests/faults/``: a copy of
 the output stage's layout script without one via stack between a switch

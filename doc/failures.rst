@@ -393,3 +393,22 @@ the level. Two rules failed on the way: the clamp follower's body tie sat
 0.4 um inside its NWell against the 0.62 um of NW.e1 for a tie inside
 ThickGateOx, and two via stacks to gnd overlapped (V1.b). The NWell is wider
 and one stack serves both.
+
+Every run slowed by the drawn resistors' bodies
+-----------------------------------------------
+
+With every leaf drawn, the sign-off run took far longer than CI's 30 minutes
+allow: ``power`` at tt took 627 s of analysis and one ``bias`` sample about
+130 s, against about 24 s before. The extraction leaves the body of each drawn
+resistor as a floating net, tied to gnd by 1e15 ohm and coupled to its
+neighbours, and the trim DAC alone has 144 resistors. In hand runs of the first
+2 ns of ``power`` at tt, the extracted core took 56.6 s, 28.8 s with the trim DAC
+schematic, and 23.4 s with 1 Gohm from every node to gnd (ngspice's
+``rshunt``), with the same iterations and time points; with every leaf
+schematic it took 22.1 s. ``signoff/rouvane.toml`` now sets ``rshunt=1e9``,
+which adds 1 nA a volt to every node. The whole ``power`` run at tt gave
+224.82 mW with and without it, and the ``bias`` bench at tt (four samples,
+``signoff sim``) gave errors of 0.80 to 1.45 mV with it and 0.83 to 1.43 mV
+without, with the same codes. Replacing the trim DAC's rows of dummy resistors
+by plain poly saved nothing further once the shunt was in, so the dummies stay
+resistors.

@@ -16,10 +16,11 @@ UNIT = {"w": 1.0, "l": 10.0}                      # xrdiv1 to 10, rppd
 SERVOREF_CAP = {"w": 40.0, "l": 40.0}             # xcservoref, cmim
 
 # Divider row, left to right: a dummy, the ten units, a dummy. Units 1 to 3
-# sit above the tap. Their places 2, 6 and 9 put their centre 0.17 of a unit
-# pitch from the row's, so a linear gradient along the row moves servoref
-# by about 2% of the gradient's change over one pitch.
-PLACES = {1: 2, 2: 4, 3: 6, 4: 1, 5: 3, 6: 5, 7: 7, 8: 10, 9: 8, 10: 9}
+# sit above the tap, at places 2, 6 and 9, which puts the centre of the seven
+# below it 0.07 of a pitch from the row's. A linear gradient along the row then
+# moves servoref by 0.07 of its change over one pitch, where the three at one
+# end would move it by 1.5.
+PLACES = {1: 2, 2: 6, 3: 9, 4: 1, 5: 3, 6: 4, 7: 5, 8: 7, 9: 8, 10: 10}
 UNITS = 10
 TAP = 3
 

@@ -9,11 +9,12 @@ either sign. A 6-bit trim sink, steered by the `pol` pin into the anode-side
 cascode emitter, cancels the offset that the mean photocurrent leaves across the
 loads. Every current is a bench reference voltage over a kit resistor, so the
 swing tracks the load resistors over process and temperature. The block carries
-its own decoupling across the load rails, and every bench feeds the supplies
-through a package model (0.5 nH and 0.1 ohm on each of `vcc`, `vlp` and `vln`).
-The input buffer, the predriver, the output stage and the decoupling cell are
-drawn by klayout.db scripts, and every bench simulates their extracted
-netlists. The peaking coils stay lumped models outside the drawn core. A Python
+its own decoupling, and every bench feeds the supplies through a package model
+(0.5 nH and 0.1 ohm on each of `vcc`, `vlp` and `vln`). Every leaf block is
+drawn by a klayout.db script, and every bench simulates their extracted
+netlists. The peaking coils stay lumped models outside the drawn core. One lane
+holds less than a fifth of the MIM that the kit recommends for a whole chip, so
+its supply decoupling is hv NMOS gate oxide. A Python
 model in `model/`, whose parameters come from block runs of the extracted core
 at each corner, carries the records too long for the sign-off (a million bits
 of PRBS31, sweeps of the photocurrent, rails, vcc, vref and trim code).
@@ -31,7 +32,7 @@ of PRBS31, sweeps of the photocurrent, rails, vcc, vref and trim code).
                                     |                                              + keep-alive sinks
  vref ------------------------------ bias, three biasamp loops (rsil and rppd references) --------------
 
- vlp, vln, vcc -- decoupling: 152 pF across the load rails, 98 pF of it behind 3 ohm, and 8 pF from each to gnd
+ vlp, vln, vcc -- decoupling: 48 hv NMOS gate-oxide fingers from each load rail to gnd, 4 from vcc, 8.2 pF of MIM across the load rails
 ```
 
 ## Results
