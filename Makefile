@@ -111,7 +111,7 @@ build/interconnect/%.log: | layout
 # A capacitor across the load rail pins, eye25 at fast, outside the sign-off
 # (make -j4 package). A point is the capacitance in pF, and a run that
 # fails stops the target with the tail of its log.
-PACKAGE_CAPS := 150 300 450 600
+PACKAGE_CAPS := 50 100 150 300
 PACKAGE_RUNS := $(PACKAGE_CAPS:%=build/package/%/done)
 
 package: $(PACKAGE_RUNS)

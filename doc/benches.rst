@@ -248,9 +248,13 @@ so a linear gradient moves the tap by 0.07 of its change over one place. The
 master sits beside the top end of its rsil. The cascode bias is one cell placed
 once for each rail.
 
-Static devices (sinks, trim units, switches, decoupling) are drawn with few,
-wide fingers, because the extraction makes every finger its own device and
-every device costs time in every transient of the driver.
+Static devices (sinks, trim units, switches) are drawn with few, wide
+fingers, because the extraction makes every finger its own device and every
+device costs time in every transient of the driver. The decoupling banks are
+the exception: their series resistance is the kit's 35 ohm a device over the
+device count, so each of their 100 fingers must stay a device of its own, and
+the extracted ``decoupling`` netlist holds exactly 100 hv NMOS devices
+(``signoff extract signoff/decoupling.toml``).
 
 ``signoff/outstage.toml`` also plants a fault from ``tests/faults/``: a copy of
 the output stage's layout script without one via stack between a switch
@@ -270,7 +274,7 @@ one device a finger, which made these runs about three times slower. Against
 and against 1 ps the 2 ps limit moved the eye ratio by 0.004 at tt and 0.005 at
 fast, the swing by 0.2% and ``bias_shift_mv`` by at most 0.3 mV, and cut the analysis
 time of ``eye25`` by a third (``signoff sim`` runs at tt and fast). The model
-bench's own transistor eye keeps 1 ps. For the same reason the high hold before the pattern lasts 0.5 ns, down
+bench's own transistor eye now takes 2 ps as well. For the same reason the high hold before the pattern lasts 0.5 ns, down
 from 3 ns. The run starts from the held-high operating point, self-heating
 included, so a longer high hold changes nothing. The 3 ns low hold stays,
 because it lets the other switch warm up, and the midpoint under data depends
@@ -279,6 +283,21 @@ on it: with 1 ns of each hold, ``bias_shift_mv`` at fast went from 16.5 to
 and photocurrent are source voltages rather than parameters, so ``bias`` and
 ``photo`` change them without reloading the circuit, which takes about 13 s
 with the extracted core.
+
+Package capacitor and settled levels
+------------------------------------
+
+Two record runs stay out of the sign-off. ``make -j4 package`` reruns
+``eye25`` at fast with an ideal capacitor of 50, 100, 150 and 300 pF across
+the ``vlp`` and ``vln`` pins (``package_cap`` in ``bench/package.inc``), and
+``bench/package.py`` writes the worst ripple and the least eye ratio of each
+point to ``doc/package.rst``, with the capacitance that holds 50 mV by linear
+interpolation between points. ``make -j2 settled`` runs ``settle25``, eight
+PRBS7 periods (``bench/prbs25_long.inc``) after the same holds, at tt and fast
+in both polarities, from ``signoff/records/rouvane.toml``, which includes the
+sign-off configuration and adds that bench. ``bench/settled.py`` aligns and
+measures each period on its own with the eye code of ``eye25`` and writes
+``doc/settled.rst``. Both scripts fail on a missing or unreadable record.
 
 Interconnect sweep
 ------------------

@@ -9,8 +9,8 @@ difference sets the modulator's reverse bias in either sign, and a 6-bit trim
 sink, steered into the anode side by the ``pol`` pin, cancels the offset that the
 mean photocurrent leaves across the loads. Every current is a reference voltage
 over a kit resistor, so the swing follows the load resistors over process and
-temperature. The block carries its own decoupling across the load rails, and
-every figure below was taken with the supplies behind a package.
+temperature. The block carries its own decoupling, and every figure below was
+taken with the supplies behind a package.
 
 Block diagram
 -------------
@@ -30,13 +30,15 @@ Block diagram
                                           |                                           and keep-alive sinks
    vref ----------------------------------+-- bias: three amplifier loops, rsil and rppd references
 
-   vlp, vln, vcc -- decoupling: 152 pF across the load rails (98 pF behind 3 ohm), 8 pF from each to gnd
+   vlp, vln, vcc -- decoupling: 48 hv NMOS gate-oxide fingers from each load rail to gnd, 4 from vcc,
+                    8.2 pF of MIM across the load rails
 
-The input buffer (``inbuf``), the predriver, the output stage (``outstage``) and
-the supply decoupling (``decoupling``) are drawn, and every figure below that
-says "extracted core" simulates their extracted layouts with capacitance, while
-the cascode bias, the trim DAC, the bias loops and the lumped coil models are
-schematic.
+Every leaf block is drawn: the input buffer (``inbuf``), the predriver, the
+output stage (``outstage``), the supply decoupling (``decoupling``), the cascode
+bias (``casbias``), the trim DAC (``trimdac``), the bias (``bias``) and its
+amplifier (``biasamp``). Every figure below that says "extracted core"
+simulates their extracted layouts with capacitance, and only the lumped coil
+models and the wiring between the blocks are schematic.
 
 Pins
 ----
@@ -110,6 +112,12 @@ stays clamped.
        5 us first, each ramped in 1 us
      - cascode 1.858 V, other 1.450 V (rows ``startup_vce_*``)
      - sign-off run, extracted core
+   * - Gate oxide of the decoupling banks (``vlp``, ``vln``, ``vcc``, cascode
+       bases, nbias to gnd)
+     - 3.3 V, the kit's rating for its hv devices
+     - GATE_DATA V under data, GATE_STARTUP V at power-up (rows ``gate_oxide``
+       and ``gate_oxide_startup``)
+     - sign-off run, extracted core
    * - Temperature
      - 0 to 85 C
      - all rows at 0 C and 85 C
@@ -181,11 +189,22 @@ The ground is ideal.
 Each load rail carries the current of its own side, so the current of ``vlp``
 steps by the tail current, 23 to 38 mA over the corners, with every bit, and
 that of ``vln`` the other way. The ``decoupling`` cell returns the switched
-part across the rails: 6 MIMs of 8.2 pF directly, and 12 more behind 3 ohm of
-rppd, which damps their resonance with the package near 300 MHz. One MIM more
-goes from each rail and from ``vcc`` to ground. That is all the MIM that the
-kit's recommended limit for a whole chip (174,800 um2) leaves after the other
-blocks, and it is not enough for the 50 mV of ripple that we aimed at.
+part through hv NMOS gate oxide: 48 fingers of 150 x 15 um from each rail to
+gnd, about 480 pF a rail, so the two banks stand in series across the rails,
+and one 8.2 pF MIM across the rails for the fastest edges. Four more fingers
+decouple ``vcc``. Every gate sits on a rail, so its channel is inverted and its
+oxide sees at most the rail. The cascode bases and nbias decouple to gnd through
+gate oxide of their own.
+
+The kit's hv MOS model puts 35 ohm on the gate of every device, so each bank
+has about 1.1 ohm in series, and that resistance, not the capacitance, sets most
+of the ripple. The bank is as large as the lane's budgets allow: its Activ is
+52.8% of the cell's area, under the kit's 55% chip maximum, and the whole
+lane holds 27,840 um2 of MIM, under a fifth of the 174,800 um2 that the kit
+recommends for a chip. The gate-oxide model is quasi-static and leaves out the
+resistance of the inverted channel itself, which we estimate at about 27 ohm
+a finger, so on silicon the banks will damp the rails a little more and
+decouple them a little less than simulated.
 
 .. list-table::
    :header-rows: 1
@@ -196,37 +215,77 @@ blocks, and it is not enough for the 50 mV of ripple that we aimed at.
      - fast
      - cold
    * - Ripple of ``vlp - vln`` at the pins under 25 Gb/s PRBS7 (mV peak to peak)
-     - 72.0
-     - 50.5
-     - 96.9
-     - 67.9
+{ripple_row}
    * - Highest voltage on either rail pin (V)
-     - 3.239
-     - 3.124
-     - 3.263
-     - 3.134
+{rail_row}
+   * - Highest voltage on any decoupling gate under data (V)
+{gate_row}
+   * - Highest voltage on any decoupling gate at power-up (V)
+{gate_startup_row}
 
-The figures come from ``eye25`` in the sign-off run, extracted core, the worst
-of the two polarities. The ripple moves the modulator bias at a few hundred MHz
-by as much, while the eye rows, the Vce rows and the mean bias still hold. A
-transmitter chip that needs less ripple must add capacitance across ``vlp`` and
-``vln`` in its package, or feed each rail through less inductance. With 590 pF
-across the rails in all, an earlier decoupling cell held the ripple to 37.9 mV
-at fast (a ``signoff sim`` of ``eye25`` on its schematic).
+The figures come from ``eye25`` and ``startup`` in the sign-off run, extracted
+core, the worst of the two polarities or of the three supply orders. The ripple
+moves the modulator bias at a few hundred MHz by as much, while the eye rows,
+the Vce rows and the mean bias still hold. It misses the 50 mV that we aimed
+at. A transmitter chip that needs 50 mV must add capacitance across ``vlp`` and
+``vln`` at the pins. ``make -j4 package`` (the package record run, extracted
+core) reran ``eye25`` at fast with an ideal capacitor across the two rail pins:
+
+.. include:: package.rst
+
+{package_sentence}
 
 A bond or bump between each modulator pad and the modulator adds to the series
 coil. ``make -j8 interconnect`` ran ``eye25`` and ``ac`` at slow and fast with
 0, 100, 200 and 300 pH on each side (the interconnect record run, extracted
-core), with the 225 pH series coil kept and with it retuned so that the two add
-up to 225 pH. With the retuned coil, every row of the sweep (bit errors, swing,
-eye, ``eye_margin``, bandwidth, peaking and the two Vce rows) holds from 0 to
-200 pH at both corners, so a 125 pH series coil serves 100 pH of interconnect
-and a 25 pH coil serves 200 pH. With the coil kept at 225 pH, 100 pH already
-takes the peaking at fast to 3.67 dB, over its 3.5 dB. At 300 pH the fast corner
-misses whichever coil is used (an eye ratio of 0.849 with 25 pH, 0.807 with 225
-pH). The sweep ran only ``eye25`` and ``ac``, so the bias, photocurrent and
-start-up rows were not run with interconnect. The whole table is in
-``doc/benches.rst``.
+core, before the cascode bias, trim DAC, bias and decoupling were drawn as
+they are now), with the 225 pH series coil kept and with it retuned so that the
+two add up to 225 pH. With the retuned coil, every row of the sweep (bit errors,
+swing, eye, ``eye_margin``, bandwidth, peaking and the two Vce rows) holds from 0
+to 200 pH at both corners, so a 125 pH series coil serves 100 pH of
+interconnect and a 25 pH coil serves 200 pH. With the coil kept at 225 pH,
+100 pH already takes the peaking at fast to 3.67 dB, over its 3.5 dB. At 300 pH
+the fast corner misses whichever coil is used (an eye ratio of 0.849 with
+25 pH, 0.807 with 225 pH). The sweep ran only ``eye25`` and ``ac``, so the
+bias, photocurrent and start-up rows were not run with interconnect, and it was
+not rerun on the present core. The whole table is in ``doc/benches.rst``.
+
+Lane budget
+-----------
+
+A short-reach transmitter chip carries four lanes and needs MIM for its
+clocking too, so one lane holds at most 35,000 um2 of MIM, a fifth of the kit's
+recommended chip total (MIM.gR), and its decoupling cell at most 55% Activ over
+its own area, so that four lanes side by side keep the chip's Activ maximum
+(AFil.g1) and its 65% in any 800 um window (AFil.g3). ``tests/test_lane.py``
+reads both from the drawn GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - MIM of one lane, every instance of every leaf
+     - 27,840 um2
+   * - Lanes that fit MIM.gR's 174,800 um2
+     - 6.3
+   * - Decoupling cell
+     - 445,262 um2, Activ 235,155 um2 (52.8%)
+   * - Leaf area of one lane, every instance
+     - 625,318 um2
+
+Settled levels
+--------------
+
+The sign-off's ``eye25`` record ends 14.7 ns after power-up's held states, when
+the switch temperatures and the level servo are still settling. ``make -j2
+settled`` (the settled record run, extracted core) runs eight PRBS7 periods,
+44.6 ns, at tt and fast in both polarities, and reads each period's swing and
+eye ratio on its own.
+
+{settled_table}
+
+{settled_sentence}
 
 Electrical characteristics
 --------------------------
@@ -305,13 +364,23 @@ Typical curves
    * - .. image:: layout_inbuf.png
      - .. image:: layout_predriver.png
      - .. image:: layout_outstage.png
+     - .. image:: layout_casbias.png
    * - Input buffer, 10,477 um2
      - Predriver, 34,881 um2
      - Output stage, 7,724 um2
+     - Cascode bias, 20,080 um2, placed twice
+   * - .. image:: layout_trimdac.png
+     - .. image:: layout_bias.png
+     - .. image:: layout_biasamp.png
+     -
+   * - Trim DAC, 50,305 um2
+     - Bias, 10,283 um2
+     - Bias amplifier, 8,742 um2, placed three times
+     -
 
 .. image:: layout_decoupling.png
 
-Supply decoupling, 144,274 um2.
+Supply decoupling, 445,262 um2.
 
 How to use it
 -------------

@@ -300,6 +300,98 @@ behind the package.
      - ``rail_ripple``, ``signoff/pending``; DRC of
        ``signoff/decoupling.toml``.
 
+Lane budget and every leaf drawn
+--------------------------------
+
+The driver behind the package was measured again (a clean-clone CI run, the
+eye records re-measured apart from the project's code, and runs on the
+extracted core that stay out of the project), and the plan for a lane within a
+fifth of the chip's MIM was read by a reviewer who had no part in it. These are
+the faults that held. L1 to L4 come from the measurement and C1, C2 and C4 from
+the review. Figures come from the sign-off run of the README, in which every
+leaf block is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - One lane held 155,552 um2 of MIM, 89% of the 174,800 um2 that the
+       kit recommends for a whole chip (MIM.gR), so a four-lane transmitter
+       could not place it.
+     - high
+     - The supply decoupling, the cascode bases and nbias decouple through hv
+       NMOS gate oxide to gnd. MIM stays only where a linear capacitor is
+       needed: the Miller capacitors, the predriver bypass, the input buffer's
+       degeneration and ``vtt``, the casbias start-up capacitors, the low-voltage
+       references and one MIM across the rails.
+     - ``tests/test_lane.py`` reads every leaf's GDS and the top level's
+       instance counts: 27,840 um2 a lane, 6.3 lanes in MIM.gR's total.
+   * - L2
+     - The rail ripple was 96.9 mV at fast against the 50 mV of
+       ``rail_ripple``, more with longer runs than PRBS7 or a larger package
+       inductance.
+     - medium
+     - None within the lane's limits; see C2. The row stays open with three
+       attempts, and the datasheet states the package capacitance that holds
+       50 mV.
+     - ``rail_ripple``, {ripple_worst} mV at worst ({ripple_corner});
+       ``make -j4 package``.
+   * - L3
+     - In a 44 ns record at fast the swing still rose 2 to 3% after the 14.7 ns
+       of ``eye25``, so the datasheet's swing was not the settled one.
+     - low
+     - ``make -j2 settled`` runs eight PRBS7 periods at tt and fast, and the
+       datasheet gives the swing and eye ratio of the last period beside the
+       sign-off figures.
+     - ``doc/settled.rst``, the settled record run.
+   * - L4
+     - Two crossings outside the project's set (ff, bcs, 85 C and ss, wcs,
+       0 C, both at vcc 2.625 V) met every ``eye25`` row but the ripple, and
+       ``vce_other`` reached 1.5005 V at the hot one. The crossings had not
+       been run behind the package.
+     - low
+     - Both are now corners of ``signoff/crossings/rouvane.toml``
+       (``fast_hot_high`` and ``slow_cold_high``), and the crossings ran again
+       behind the package on the drawn leaves, with the new blocks' own benches.
+     - ``make -j8 crossings``, the table in ``doc/benches.rst``.
+   * - C1
+     - Gate oxide is Activ, and the kit's density rules allow at most 55%
+       Activ over a chip (AFil.g1) and 65% in any 800 um window (AFil.g3).
+       signoff judges density only on a finished tile, so a block that fills
+       its area with gate oxide passes and the chip fails.
+     - high
+     - The decoupling cell holds at most 55% Activ over its own area, so four
+       lanes side by side keep both rules. The layout script stops on more.
+     - ``tests/test_lane.py``: 52.8% Activ in the decoupling cell.
+   * - C2
+     - At the size that fits, the ripple row stays missed. About 600 pF across
+       the rails would hold 50 mV behind the package, which as gate oxide is
+       about 1.2 nF a rail and breaks C1 and CI's time.
+     - high
+     - The bank is sized by C1 and by simulation time: 48 fingers a rail, with
+       one MIM across the rails. The netlist that signoff simulates is the
+       bank's own extraction.
+     - ``eye25.rail_ripple_mv``; the package record run gives {package_cap} pF
+       across the rail pins for 50 mV at fast.
+   * - C4
+     - Moving only the decoupling cell left 40,500 um2 of MIM in the other
+       leaves, over the lane's 35,000 um2, and casbias's MIM sat across 0.75 V,
+       at the hv threshold, where gate oxide holds little charge.
+     - medium
+     - The cascode bases decouple to gnd (1.85 to 2.45 V on the gate), with
+       eight fingers each, and nbias with four. The other leaves hold
+       22,364 um2 of MIM.
+     - ``tests/test_lane.py``; ``ac.casbias_p_ohm`` and ``casbias_n_ohm``;
+       the ``gate_oxide`` rows, {gate_oxide} V at worst under data and
+       {gate_oxide_startup} V at power-up.
+
+
 Matching
 --------
 
@@ -312,5 +404,10 @@ devices. The drawn blocks keep matched devices as separate instances mirrored
 about one centre line (switching pair, cascodes, loads, bleeds, the predriver's
 pair, loads, followers and sinks, the buffer's termination legs, pair, loads
 and sinks), so each draws its own mismatch in the schematic and sees the same
-surroundings in the layout.
+surroundings in the layout. The trim DAC's 63 units and master stand in one
+common-centroid array with dummies at its ends and edges, each unit its own
+instance, so the trim rows and the ``bias`` row run on the drawn array with
+its own mismatch draws. The bias amplifier's input pair and mirror are each
+drawn A B B A between dummies, and the bias cell's divider units are
+interdigitated between two dummies.
 

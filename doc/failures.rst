@@ -412,3 +412,30 @@ which adds 1 nA a volt to every node. The whole ``power`` run at tt gave
 without, with the same codes. Replacing the trim DAC's rows of dummy resistors
 by plain poly saved nothing further once the shunt was in, so the dummies stay
 resistors.
+
+Trim DAC full scale short at slow
+---------------------------------
+
+The first limit of the trim DAC's own row gave it 10 mV of the bias row, a
+full-scale current within 2% of 63 times the master's. The schematic itself
+missed that, 0.973 at tt and 0.923 at slow with pol = 0 (``signoff sim`` of
+``trimdac_fullscale``): at full scale the DAC node falls to 0.39 to 0.45 V, so
+the units sit near triode, and the bit 5 switch drops 46 to 63 mV. Drawing the
+steering pair with 10 fingers instead of 60 lowered the DAC node by about
+12 mV more, and the slow ratio went from 0.926 to 0.911. The trim search at
+typical takes out the gain error at tt, and the row now allows 10%, half of the
+bias row at about 4 mV a 0.1 mA. The bias row holds with it. More drain headroom
+for the units would take the error out at its source.
+
+Operating points of the trim benches
+------------------------------------
+
+On the extraction at fast, ``trimdac_fullscale`` first started from a code with
+the master off, which left the DAC and bit nodes floating, and its operating
+point failed. It now starts at code 63 with nodesets on ``tbias`` and
+``trimsense``. In the reworked ``trim`` bench a B-source current on an output
+stopped the operating point, so the switched node now drives a linear G-source.
+The trim DAC's layout also failed DRC twice on the way: a pSD and EXTBlock
+notch between two reference resistors (now 2 um apart) and overlapping Via2
+where a DAC drop met the bit 5 and bit 4 switches' drain buses (those vias are
+gone).

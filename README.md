@@ -115,16 +115,30 @@ The output stage's configuration also catches its planted missing via in LVS.
 | `outstage` | 7,724 um2 | bandwidth, switch bases to modulator (GHz) | at least 21.8 | 30.93 | 22.91 | 32.69 |
 | `predriver` | 34,881 um2 | bandwidth, into the switch bases (GHz) | at least 17.8 | 24.36 | 19.01 | 29.73 |
 | `inbuf` | 10,477 um2 | return loss without the input coil (dB) | at least 10 | 11.08 | 10.84 | 11.26 |
-| `decoupling` | 144,274 um2 | capacitance between the load rails (pF) | at least 125 | 152.4 | 167.7 | 137.2 |
+| `decoupling` | 445,262 um2 | capacitance between the load rails (pF) | at least 125 | 250.6 | 241.8 | 259.5 |
+| `casbias` | 20,080 um2 | DC output resistance (ohm) | at most 300 | 216.4 | 290.5 | 170.9 |
+| `trimdac` | 50,305 um2 | full-scale current over 63 masters, worse polarity | 0.90 to 1.10 | 0.967 | 0.911 | 0.985 |
+| `bias` | 10,283 um2 | master current over vref across its rsil | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |
+| `biasamp` | 8,742 um2 | open-loop DC gain into the reference loop (dB) | at least 70 | 92.4 | 90.2 | 92.9 |
+
+One lane, with `casbias` placed twice and `biasamp` three times, holds
+625,318 um2 of leaf area, 71% of it the decoupling cell, and 27,840 um2 of MIM.
+The kit recommends at most 174,800 um2 of MIM on a whole chip, so its MIM fits
+6.3 lanes, and the decoupling cell holds 52.8% Activ over its own area,
+under the chip's 55%. `tests/test_lane.py` reads both from the GDS.
 
 ![Eye at 25 Gb/s, tt, drawn core extracted](doc/eye25_tt.png)
 
 The plot shows the two `eye25` records of the same run at tt (pol = 0 and
 pol = vcc), folded over two unit intervals.
 
-| Output stage | Predriver | Input buffer | Decoupling |
+| Output stage | Predriver | Input buffer | Cascode bias |
 |---|---|---|---|
-| ![outstage](doc/layout_outstage.png) | ![predriver](doc/layout_predriver.png) | ![inbuf](doc/layout_inbuf.png) | ![decoupling](doc/layout_decoupling.png) |
+| ![outstage](doc/layout_outstage.png) | ![predriver](doc/layout_predriver.png) | ![inbuf](doc/layout_inbuf.png) | ![casbias](doc/layout_casbias.png) |
+
+| Trim DAC | Bias | Bias amplifier | Decoupling |
+|---|---|---|---|
+| ![trimdac](doc/layout_trimdac.png) | ![bias](doc/layout_bias.png) | ![biasamp](doc/layout_biasamp.png) | ![decoupling](doc/layout_decoupling.png) |
 
 The modulator sits on another chip, and the inductance of its connection adds
 to the series coil. `make -j8 interconnect` (the interconnect record run, extracted
@@ -137,7 +151,7 @@ and at 300 pH the fast eye margin fails. The datasheet gives the details.
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11
 with the packages in `requirements.txt`, and `signoff`, the project's sign-off
-command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. The four
+command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. The eight
 drawn blocks end SIGNOFF PASS, and `signoff/rouvane.toml` ends SIGNOFF OPEN,
 because `signoff/pending` lists its missed `rail_ripple` row. The list also holds
 the energy stretch row, which is printed as unmet and gates nothing.
@@ -152,10 +166,12 @@ serve the design work and are not part of the tests.
 
 | Command | What it does |
 |---|---|
-| `make layout` | the GDS of the four drawn blocks, under `build/gds` |
+| `make layout` | the GDS of the eight drawn blocks, under `build/gds` |
 | `make pictures` | the layout plots in `doc/` |
 | `make -j8 crossings` | each block's short bench, `eye25` and `startup` at the crossed corners of `signoff/crossings/rouvane.toml` |
 | `make -j8 interconnect` | `eye25` and `ac` at slow and fast with 0 to 300 pH between each output pad and the modulator, the series coil kept or retuned, written to `doc/interconnect.rst` |
+| `make -j4 package` | `eye25` at fast with 50 to 300 pF across the load rail pins, written to `doc/package.rst` |
+| `make -j2 settled` | eight PRBS7 periods at tt and fast, each period's swing and eye ratio, written to `doc/settled.rst` |
 | `make -j8 model` | the `model` bench at the four corners and at vcc from 2.30 to 2.45 V at 0 C, then the model's long records and sweeps, written to `doc/model_record.rst` and the model's curves in `doc/` |
 | `make curves` | the datasheet's eye plots at tt and slow, from the last sign-off run |
 | `make times` | the CPU time of each bench and layout step of the last sign-off run |
@@ -180,7 +196,7 @@ serve the design work and are not part of the tests.
 | `layout/` | one klayout.db script for each drawn block, and the plot script |
 | `bench/` | ngspice benches, fixtures (modulator, pad, package, PRBS stimulus) and the measurement scripts |
 | `model/` | the Python model: its equations (`driver.py`), its block runs (`blocks.py`) and its long records (`record.py`) |
-| `signoff/` | the sign-off configurations (the driver and its four drawn blocks), the locked limits, the open items, and the crossed corners in `crossings/` |
+| `signoff/` | the sign-off configurations (the driver and its eight drawn blocks), the locked limits, the open items, the crossed corners in `crossings/` and the long records in `records/` |
 | `tests/` | pytest cases of the measurement code, and in `faults/` the planted faults |
 | `doc/` | datasheet, design review, design failures, benches and plots |
 
