@@ -109,18 +109,18 @@ build/interconnect/%.log: | layout
 	-signoff sim $(CONFIG) eye25 ac --corner $(word 1,$(subst _, ,$*)) --at interconnect=$(word 2,$(subst _, ,$*))p --at series=$(word 3,$(subst _, ,$*))p --out build/interconnect/$* > $@ 2>&1
 
 # A capacitor across the load rail pins, eye25 at fast, outside the sign-off
-# (make -j4 package). A point is the capacitance in pF, and a run that
-# fails stops the target with the tail of its log.
+# (make -j4 package). A point is the capacitance in pF. Its run ends non-zero
+# when a row such as the ripple is missed, which the table records; a run
+# that gave no values fails the table's script.
 PACKAGE_CAPS := 50 100 150 300
-PACKAGE_RUNS := $(PACKAGE_CAPS:%=build/package/%/done)
+PACKAGE_RUNS := $(PACKAGE_CAPS:%=build/package/%.log)
 
 package: $(PACKAGE_RUNS)
 	$(PYTHON) bench/package.py build/package doc/package.rst
 
-build/package/%/done: | layout
+build/package/%.log: | layout
 	@mkdir -p build/package
-	signoff sim $(CONFIG) eye25 --corner fast --at package_cap=$*p --out build/package/$* > build/package/$*.log 2>&1 || (tail -n 5 build/package/$*.log; exit 1)
-	touch $@
+	-signoff sim $(CONFIG) eye25 --corner fast --at package_cap=$*p --out build/package/$* > $@ 2>&1
 
 # Eight PRBS7 periods at tt and fast, for the settled levels (make -j2 settled)
 RECORDS_CONFIG := signoff/records/rouvane.toml
