@@ -274,7 +274,8 @@ one device a finger, which made these runs about three times slower. Against
 and against 1 ps the 2 ps limit moved the eye ratio by 0.004 at tt and 0.005 at
 fast, the swing by 0.2% and ``bias_shift_mv`` by at most 0.3 mV, and cut the analysis
 time of ``eye25`` by a third (``signoff sim`` runs at tt and fast). The model
-bench's own transistor eye now takes 2 ps as well. For the same reason the high hold before the pattern lasts 0.5 ns, down
+bench's own transistor eye now takes 2 ps as well, and the sign-off run gave a
+model_agreement of 5.9% at fast with it (4.1% at 1 ps on the earlier core). For the same reason the high hold before the pattern lasts 0.5 ns, down
 from 3 ns. The run starts from the held-high operating point, self-heating
 included, so a longer high hold changes nothing. The 3 ns low hold stays,
 because it lets the other switch warm up, and the midpoint under data depends
@@ -324,9 +325,13 @@ configuration includes the sign-off configuration, so it judges the same rows,
 and adds the corners below. Slow process at 85 C is the locked slow corner and
 slow process at 0 C the locked cold one.
 
-The results below come from the run made before the package, the decoupling
-cell and the damped output network went in. The crossings have not been run
-since, so they do not cover the present design.
+The set now holds two more corners, fast devices at 85 C and slow devices at
+0 C, both at the high vcc of 2.625 V (``fast_hot_high`` and
+``slow_cold_high``), where a run outside the project had found ``vce_other`` at
+1.5005 V, and each new block's own bench. The results below still come from the
+run made before the package, the decoupling cell and the damped output network
+went in. ``make -j8 crossings`` has not been run on the present core, so they do
+not cover it, and the two new corners have not been run.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +361,20 @@ since, so they do not cover the present design.
      - ff
      - wcs
      - bcs
+     - 2.625 V
+     - 0 C
+     - 2.7 and 3.2 V
+   * - ``fast_hot_high``
+     - ff
+     - bcs
+     - bcs
+     - 2.625 V
+     - 85 C
+     - 2.7 and 3.2 V
+   * - ``slow_cold_high``
+     - ss
+     - wcs
+     - wcs
      - 2.625 V
      - 0 C
      - 2.7 and 3.2 V

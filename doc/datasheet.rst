@@ -101,21 +101,21 @@ stays clamped.
      - Run
    * - ``vlp``, ``vln``
      - 3.2 V, with trim codes 0 to 63 in either polarity
-     - cascode 1.576 V, other 1.384 V (rows ``ends_vce_*``)
+     - cascode 1.557 V, other 1.398 V (rows ``ends_vce_*``)
      - sign-off run, extracted core
    * - ``vcc``
      - 2.625 V
-     - cascode 1.541 V, other 1.447 V under data (rows ``vce_*``)
+     - cascode 1.536 V, other 1.421 V under data (rows ``vce_*``)
      - sign-off run, extracted core
    * - Power-up order
      - any: all supplies together, load rails 5 us first, or vcc and vref
        5 us first, each ramped in 1 us
-     - cascode 1.858 V, other 1.450 V (rows ``startup_vce_*``)
+     - cascode 1.829 V, other 1.453 V (rows ``startup_vce_*``)
      - sign-off run, extracted core
    * - Gate oxide of the decoupling banks (``vlp``, ``vln``, ``vcc``, cascode
        bases, nbias to gnd)
      - 3.3 V, the kit's rating for its hv devices
-     - GATE_DATA V under data, GATE_STARTUP V at power-up (rows ``gate_oxide``
+     - 3.233 V under data, 3.200 V at power-up (rows ``gate_oxide``
        and ``gate_oxide_startup``)
      - sign-off run, extracted core
    * - Temperature
@@ -215,13 +215,25 @@ decouple them a little less than simulated.
      - fast
      - cold
    * - Ripple of ``vlp - vln`` at the pins under 25 Gb/s PRBS7 (mV peak to peak)
-{ripple_row}
+     - 73.0
+     - 53.7
+     - 93.5
+     - 71.2
    * - Highest voltage on either rail pin (V)
-{rail_row}
+     - 3.226
+     - 3.119
+     - 3.233
+     - 3.124
    * - Highest voltage on any decoupling gate under data (V)
-{gate_row}
+     - 3.226
+     - 3.119
+     - 3.233
+     - 3.124
    * - Highest voltage on any decoupling gate at power-up (V)
-{gate_startup_row}
+     - 3.200
+     - 3.100
+     - 3.200
+     - 3.100
 
 The figures come from ``eye25`` and ``startup`` in the sign-off run, extracted
 core, the worst of the two polarities or of the three supply orders. The ripple
@@ -233,7 +245,11 @@ core) reran ``eye25`` at fast with an ideal capacitor across the two rail pins:
 
 .. include:: package.rst
 
-{package_sentence}
+About 134 pF across the pins, interpolated between the 100 and 150 pF points,
+holds the ripple at 50 mV at fast. The capacitor moves the rails' resonance
+with the package, so the fast eye ratio falls with it, to 0.850 at 150 pF,
+which is the limit of ``eye_margin``, and 0.856 at 300 pF. The table gives the
+worse of the two polarities.
 
 A bond or bump between each modulator pad and the modulator adds to the series
 coil. ``make -j8 interconnect`` ran ``eye25`` and ``ac`` at slow and fast with
@@ -283,9 +299,15 @@ settled`` (the settled record run, extracted core) runs eight PRBS7 periods,
 44.6 ns, at tt and fast in both polarities, and reads each period's swing and
 eye ratio on its own.
 
-{settled_table}
+.. include:: settled.rst
 
-{settled_sentence}
+Over the eight periods the swing rises by 2 to 8%, most at fast with
+pol = vcc (1.926 to 2.080 Vppd), and from the seventh period on it moves by
+less than 0.5% a period. The eye ratio stays within 0.012 of its first period's
+(0.898 to 0.899 at fast with pol = 0). The levels settle with the switches'
+temperature and the level servo, over tens of nanoseconds. The sign-off's
+``eye25`` reads the first two periods, so its swing is a little under the
+settled one and its eye ratio is the settled one.
 
 Electrical characteristics
 --------------------------
@@ -306,8 +328,8 @@ The energy row is a stretch row and is missed. The load-rail blocks and the bias
 alone take about 100 mW, which is what 4 pJ/bit allows at 25 Gb/s, so the
 topology cannot reach it. The ``rail_ripple`` row is missed too, for the reason
 given under "Supply network and modulator interconnect", and stands open in
-``signoff/pending``. The slow bandwidth is 18.88 GHz with pol = vcc and
-19.07 GHz with pol = 0.
+``signoff/pending``. The slow bandwidth is 18.72 GHz with pol = vcc and
+18.93 GHz with pol = 0.
 
 Model figures
 -------------
@@ -316,8 +338,11 @@ The ``model`` bench sets the model's parameters from block runs at each corner,
 runs the model's PRBS7 eye, and runs a transistor eye under the same stimulus.
 The tables below come from ``make -j8 model`` (the model record run), which runs
 that bench at each corner and at four vcc values, and then the long records and
-sweeps through the model. Its bench figures equal those of the sign-off run,
-whose ``model_agreement`` and ``model_swing`` rows are in the table above. The
+sweeps through the model. That run was made on the core before the cascode
+bias, the trim DAC, the bias and the gate-oxide decoupling were drawn, and it
+has not been rerun since, so its figures describe that core. The sign-off
+run's ``model_agreement`` and ``model_swing`` rows, on the present core, are in
+the table above. The
 model's noise is an estimate from ``.noise`` at the held levels, integrated from
 100 MHz to 200 GHz, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. The eye at a bit-error
@@ -400,9 +425,9 @@ the sign-off run).
 
 **One trim at typical.** Set the rails for the target, then step the code until
 the mean of ``V(cathode) - V(anode)`` is nearest the target. The code is
-monotonic under mismatch (its steps lie between 0.941 and 1.055 of the mean step
+monotonic under mismatch (its steps lie between 0.926 and 1.052 of the mean step
 in the sign-off run), so a single search suffices. Keep that code over supply and
-temperature. In the sign-off run the bias then stayed within 23.1 mV of its
+temperature. In the sign-off run the bias then stayed within 23.5 mV of its
 target at every corner (slow at worst), against the 50 mV of the specification,
 and under data the midpoint moves by at most a further 17.7 mV.
 
@@ -411,4 +436,4 @@ scales with vref. Table "Reference voltage" of the model record gives the swing
 at 0.45, 0.50 and 0.55 V.
 
 **Start-up.** Any supply order is safe (see the ratings). Every bias current
-settles within 4.00 us of power-up (cold, sign-off run).
+settles within 3.42 us of power-up (cold, sign-off run).

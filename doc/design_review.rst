@@ -218,8 +218,9 @@ Hard block behind a package
 The signed-off driver was measured again before the hard block was planned, and
 the plan was then read by a reviewer who had no part in it. These are the
 faults that held, B1 to B6, and one that the drawing of the decoupling cell
-found, B7. Figures come from the sign-off run of the README, with every row
-behind the package.
+found, B7. Figures come from the sign-off run in which they were closed, with
+every row behind the package and before the lane's MIM budget moved the
+decoupling to gate oxide (rows L1 and C2 below).
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +341,7 @@ leaf block is extracted.
      - None within the lane's limits; see C2. The row stays open with three
        attempts, and the datasheet states the package capacitance that holds
        50 mV.
-     - ``rail_ripple``, {ripple_worst} mV at worst ({ripple_corner});
+     - ``rail_ripple``, 93.5 mV at worst (fast);
        ``make -j4 package``.
    * - L3
      - In a 44 ns record at fast the swing still rose 2 to 3% after the 14.7 ns
@@ -357,9 +358,10 @@ leaf block is extracted.
        been run behind the package.
      - low
      - Both are now corners of ``signoff/crossings/rouvane.toml``
-       (``fast_hot_high`` and ``slow_cold_high``), and the crossings ran again
-       behind the package on the drawn leaves, with the new blocks' own benches.
-     - ``make -j8 crossings``, the table in ``doc/benches.rst``.
+       (``fast_hot_high`` and ``slow_cold_high``), and the set runs the new
+       blocks' own benches too.
+     - ``make -j8 crossings``, which has not been run on the present core; the
+       table in ``doc/benches.rst`` predates the package.
    * - C1
      - Gate oxide is Activ, and the kit's density rules allow at most 55%
        Activ over a chip (AFil.g1) and 65% in any 800 um window (AFil.g3).
@@ -377,7 +379,7 @@ leaf block is extracted.
      - The bank is sized by C1 and by simulation time: 48 fingers a rail, with
        one MIM across the rails. The netlist that signoff simulates is the
        bank's own extraction.
-     - ``eye25.rail_ripple_mv``; the package record run gives {package_cap} pF
+     - ``eye25.rail_ripple_mv``; the package record run gives 134 pF
        across the rail pins for 50 mV at fast.
    * - C4
      - Moving only the decoupling cell left 40,500 um2 of MIM in the other
@@ -388,8 +390,8 @@ leaf block is extracted.
        eight fingers each, and nbias with four. The other leaves hold
        22,364 um2 of MIM.
      - ``tests/test_lane.py``; ``ac.casbias_p_ohm`` and ``casbias_n_ohm``;
-       the ``gate_oxide`` rows, {gate_oxide} V at worst under data and
-       {gate_oxide_startup} V at power-up.
+       the ``gate_oxide`` rows, 3.233 V at worst under data and
+       3.200 V at power-up.
 
 
 Matching

@@ -351,9 +351,10 @@ ripple whatever their size, and 48 to 56 fingers 96 to 125 mV. A
 ``signoff sim`` of ``eye25`` at fast with the schematic bank gave 168 mV with
 24 fingers of 200 x 20 um a rail and two MIMs across the rails, 103.5 mV with
 48 fingers of 150 x 15 um and no MIM, and 94.4 mV with one 8.2 pF MIM added.
-The cell now holds 48 fingers a rail, 4 on ``vcc`` and that MIM, which is as
-many fingers as the 55% Activ limit allows in about 0.45 mm2. The ripple row
-stays open. The eye ratio at fast rose to 0.90 with the bank's damping.
+The cell now holds 48 fingers a rail, 4 on ``vcc`` and that MIM, in
+0.45 mm2 at 53% Activ. The ripple row stays open, 93.5 mV at fast in the
+sign-off run, while the fast eye ratio rose from 0.870 to 0.895 with the
+banks' damping.
 
 TopMetal1 too wide for its slits
 --------------------------------

@@ -41,11 +41,10 @@ All figures below come from the `signoff run signoff/rouvane.toml` of one run of
 `.ci/run` on a clean clone (the sign-off run), at the four corners of the
 specification, with four fixed-seed mismatch samples a corner for the bias row
 and four at typical for the trim steps, and with every supply behind the
-package. In that run the input buffer, the predriver, the output stage and the
-decoupling cell are their extracted layouts (capacitance only), and `casbias`,
-`trimdac`, `bias`, `biasamp` and the coil models are schematic, so the "From"
-column says "extracted core". signoff itself labels these rows schematic,
-because part of the circuit stays schematic. The worst value over the corners,
+package. In that run every leaf block is its extracted layout (capacitance
+only), and the coil models and the top level's wiring between the blocks are
+schematic, so the "From" column says "extracted core". signoff itself labels
+these rows schematic, because the coils stay schematic. The worst value over the corners,
 samples and both polarities is given with the corner that sets it. The run
 ended SIGNOFF OPEN: every row is met but `rail_ripple`, which stands in
 `signoff/pending`, and all four planted faults were caught. The datasheet
@@ -56,55 +55,62 @@ maximum of each.
 |---|---|---|---|---|
 | `function_tt`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | tt | extracted core |
 | `function`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | all four | extracted core |
-| `swing`, differential swing | at least 1.5 Vppd | 1.619 Vppd | slow | extracted core |
-| `eye`, eye opening over swing | at least 0.70 | 0.870 | fast | extracted core |
-| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.541 V | fast | extracted core |
-| `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.447 V | fast | extracted core |
-| `bandwidth`, input to modulator | at least 18 GHz | 18.88 GHz | slow | extracted core |
+| `swing`, differential swing | at least 1.5 Vppd | 1.644 Vppd | slow | extracted core |
+| `eye`, eye opening over swing | at least 0.70 | 0.895 | fast | extracted core |
+| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.536 V | fast | extracted core |
+| `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.421 V | fast | extracted core |
+| `bandwidth`, input to modulator | at least 18 GHz | 18.72 GHz | slow | extracted core |
 | `return_loss`, differential, to 12.5 GHz | at least 10 dB | 18.70 dB | cold | extracted core |
-| `bias`, error after one trim at typical | at most 50 mV | 23.1 mV | slow, sample 4 | extracted core |
+| `bias`, error after one trim at typical | at most 50 mV | 23.5 mV | slow, sample 1 | extracted core |
 | `swing_loss`, to the photocurrent | at most 15% | 7.5% | slow | extracted core |
-| `power`, all supplies | at most 250 mW | 225.3 mW | tt | extracted core |
-| `stability`, bias loops | at least 45 deg | 59.1 deg | fast | extracted core |
-| `startup`, settling of every bias current | at most 5 us | 4.00 us | cold | extracted core |
-| `model_agreement`, model eye height against the transistors | at most 10% | 4.1% | fast | model against extracted core |
-| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.796 | fast | extracted core |
-| `energy` (stretch) | at most 4 pJ/bit | 9.01 pJ/bit | tt | extracted core, missed |
+| `power`, all supplies | at most 250 mW | 224.8 mW | tt | extracted core |
+| `stability`, bias loops | at least 45 deg | 54.2 deg | fast | extracted core |
+| `startup`, settling of every bias current | at most 5 us | 3.42 us | cold | extracted core |
+| `model_agreement`, model eye height against the transistors | at most 10% | 5.9% | fast | model against extracted core |
+| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.837 | fast | extracted core |
+| `energy` (stretch) | at most 4 pJ/bit | 8.99 pJ/bit | tt | extracted core, missed |
 
 The project adds rows of its own, from the design review:
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| `rail_ripple`, peak to peak of `vlp - vln` at the pins under PRBS7 | at most 50 mV | 96.9 mV | fast | extracted core, missed |
-| `eye_margin`, the eye ratio again, for a four-level eye | at least 0.85 | 0.870 | fast | extracted core |
-| `peaking`, small-signal gain over its 100 MHz value | at most 3.5 dB | 2.84 dB | fast | extracted core |
+| `rail_ripple`, peak to peak of `vlp - vln` at the pins under PRBS7 | at most 50 mV | 93.5 mV | fast | extracted core, missed |
+| `eye_margin`, the eye ratio again, for a four-level eye | at least 0.85 | 0.895 | fast | extracted core |
+| `gate_oxide`, highest voltage on a decoupling gate under data | at most 3.3 V | 3.233 V | fast | extracted core |
+| `gate_oxide_startup`, the same during power-up, three supply orders | at most 3.3 V | 3.200 V | tt | extracted core |
+| `peaking`, small-signal gain over its 100 MHz value | at most 3.5 dB | 2.92 dB | fast | extracted core |
 | `bias_under_data`, midpoint under data less the held midpoint | at most 20 mV | 17.7 mV | fast | extracted core |
-| `ends_vce_cascode`, codes 0 and 63, rails at 3.2 V, input held | at most 2.0 V | 1.576 V | cold | extracted core |
-| `ends_vce_other`, the same states | at most 1.6 V | 1.384 V | slow | extracted core |
-| `startup_vce_cascode`, three supply orders | at most 2.0 V | 1.858 V | fast | extracted core |
-| `startup_vce_other`, three supply orders | at most 1.6 V | 1.450 V | fast | extracted core |
-| `trim_step_min`, smallest DAC step over the mean step | at least 0.5 | 0.941 | tt, sample 3 | extracted core |
-| `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.055 | tt, sample 4 | extracted core |
+| `ends_vce_cascode`, codes 0 and 63, rails at 3.2 V, input held | at most 2.0 V | 1.557 V | cold | extracted core |
+| `ends_vce_other`, the same states | at most 1.6 V | 1.398 V | slow | extracted core |
+| `startup_vce_cascode`, three supply orders | at most 2.0 V | 1.829 V | fast | extracted core |
+| `startup_vce_other`, three supply orders | at most 1.6 V | 1.453 V | fast | extracted core |
+| `trim_step_min`, smallest DAC step over the mean step | at least 0.5 | 0.926 | tt, sample 4 | extracted core |
+| `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.052 | tt, sample 1 | extracted core |
 | `tail_current`, over 0.7 vref across the tail rsil | 0.98 to 1.02 | 1.000 | all four | extracted core |
-| `casbias_resistance`, each side | at most 300 ohm | 291.0 ohm | slow | extracted core |
-| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.682 Vppd | slow | model |
+| `casbias_resistance`, each side | at most 300 ohm | 291.2 ohm | slow | extracted core |
+| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.732 Vppd | slow | model |
 
 The energy row is out of reach for this topology, whose load-rail blocks and
 bias need about twice the 100 mW that 4 pJ/bit allows at 25 Gb/s, and it stays
-printed as unmet. The ripple row is missed by about a factor of two. Each load
+printed as unmet. The ripple row is missed by nearly a factor of two. Each load
 rail carries its own side's current, which steps by the tail current with every
 bit, and behind 0.5 nH the rails would need about 600 pF across them to hold
-50 mV. The kit recommends at most 174,800 um2 of MIM on a whole chip, which
-leaves the decoupling cell 152 pF, and gate-oxide capacitors of the kit's hv
-NMOS would cost more simulation time than CI has. `signoff/pending` keeps the
-three attempts, and the datasheet states the ripple at each corner. The eye,
-Vce and bias rows all hold with it.
+50 mV. A lane may hold only a fifth of the MIM that the kit recommends for a
+whole chip, so the rails decouple to gnd through hv NMOS gate oxide, and the
+kit's model puts 35 ohm on the gate of every finger, so the banks' series
+resistance sets most of the ripple. `signoff/pending` keeps three attempts, the
+datasheet states the ripple at each corner, and the package record run
+(`make -j4 package`, extracted core) found that about 134 pF across the rail
+pins holds 50 mV at fast. The eye, Vce and bias rows all hold with it.
 
-That run of `.ci/run` took 14 minutes on 8 cores. Its benches and layout
-steps used 55 CPU minutes (`make times`), most of them in `photo`,
-`eye25`, `model`, `bias` and `eye32`, and the planted faults took 343 s of
-the run, the slowest being the rerun of `eye25` at four corners for the doubled
-loads.
+That run of `.ci/run` took 56 minutes on 8 cores, against the 30 minutes
+that CI aims at; two record runs (`make -j2 settled`) shared the machine with it
+for its first 52 minutes, on two of the eight cores. Its benches and layout
+steps used 236 CPU minutes (`make times`), most of them in `photo` (68),
+`eye25` (50), `bias` (25), `eye32` (22), `model` (22) and `startup` (17), and
+the planted faults took 1,349 s of the run. Every leaf drawn made each
+iteration of the driver about twice as costly as with the leaves schematic
+(`doc/failures.rst`), and bringing CI back under 30 minutes is still open.
 
 Each drawn block also passes its own `signoff run` (SIGNOFF PASS): zero DRC
 errors, an LVS match, and one row on its extracted layout at tt, slow and fast.
