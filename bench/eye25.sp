@@ -39,7 +39,7 @@ foreach polarity 0 1
 
   * data
   alter vheld dc = 0
-  tran 2p 14.7n 0 2p
+  tran 2p 14.7n 0 5p
   let vdiff = v(modulatorp) - v(modulatorn)
   wrdata eye25_pol$polarity all
 

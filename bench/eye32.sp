@@ -17,7 +17,7 @@ bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 2p 7.9n 0 2p
+tran 2p 7.9n 0 5p
 let vdiff = v(outp) - v(outn)
 wrdata eye32 vdiff
 rusage time

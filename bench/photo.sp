@@ -21,7 +21,7 @@ alterparam polarity=1
 reset
 foreach photo 1 0
   alter vlight dc = $photo
-  tran 2p 9.1n 0 2p
+  tran 2p 9.1n 0 5p
   let vdiff = v(outp) - v(outn)
   wrdata photo$photo vdiff
 end

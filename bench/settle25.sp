@@ -19,7 +19,7 @@ set wr_singlescale
 foreach polarity 0 1
   alterparam polarity=$polarity
   reset
-  tran 2p 44.6n 0 2p
+  tran 2p 44.6n 0 5p
   let vdiff = v(modulatorp) - v(modulatorn)
   wrdata settle25_pol$polarity vdiff
 end

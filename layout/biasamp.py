@@ -1,4 +1,4 @@
-# Bias amplifier layout: common-centroid pair and mirror, bias row, driver, Miller MIM (ip/biasamp.sp)
+# Bias amplifier layout: common-centroid pair and mirror, bias, tail and load devices, driver, Miller MIM (ip/biasamp.sp)
 import os
 import sys
 
@@ -11,17 +11,21 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # Device sizes from ip/biasamp.sp, finger width and length in um
 PAIR = (20.0, 2.0)          # xminm, xminp: two fingers each
 MIRROR = (20.0, 4.0)        # xmdiode, xmmirror: two fingers each
-DRIVER = (40.0, 4.0, 4)     # xmdriver
-REFERENCE = (16.0, 1.0)     # xmbias one finger, xmtail two, xmload four
+DRIVER = (160.0, 4.0)       # xmdriver, one finger
+BIAS = (16.0, 1.0)          # xmbias, one finger
+TAIL = (32.0, 1.0)          # xmtail, one finger
+LOAD = (64.0, 1.0)          # xmload, one finger
 BIAS_RES = {"w": "1u", "l": "142u"}    # xrbias, rppd
 ZERO_RES = {"w": "1u", "l": "4u"}      # xrzero, rppd
 MILLER = {"w": "47u", "l": "47u"}      # xcmiller
 
-# Finger order. A common centroid needs two fingers a side; each row has one
-# dummy at either end, drawn as its own device with every terminal on the rail.
+# Finger order. A common centroid needs two fingers a side; each row has a
+# dummy GatPoly stripe at either end, with no Activ under it, tied to the rail.
 #   pair       A B B A    A xminm (inm, diode), B xminp (inp, first)
 #   mirror     A B B A    A xmdiode, B xmmirror
-#   reference  L L T T L L R   xmload, xmtail, xmbias
+# Each extracted device costs every transient of the driver, so the static
+# devices are one finger each. The driver's 160 um finger runs up the right
+# edge beside the MIM and sets the cell's height.
 # Currents are at most 160 uA, so minimum metal carries them everywhere.
 
 LAYERS = {
@@ -38,14 +42,16 @@ CUTS = [("Via1", 0.19, 0.29, 0.06), ("Via2", 0.19, 0.29, 0.06),
         ("TopVia1", 0.42, 0.42, 0.42)]
 GRID = 0.005
 
-# Floor plan (um): gnd rail, NMOS rows, PMOS rows, vcc rail, MIM, bottom to top.
-# The bias rppd runs up the left edge, the out and first tracks up the right.
+# Floor plan (um). The gnd rail runs along the bottom. Above it sit the mirror,
+# the pair with the bias, tail and load devices beside it in one n-well, the
+# vcc rail, the zero resistor and the MIM. The bias rppd runs up the left edge,
+# the driver up the right edge.
 RAIL = 2.5                  # height of the gnd and vcc rails
-ROW_GAP = 0.6               # Activ of a dummy or tap to its neighbour
+ROW_GAP = 0.6               # Activ or dummy stripe to its neighbour's Activ
+DUMMY_GAP = 0.07            # dummy stripe to its row's Activ, the kit's least (Gat.d)
 STRIP = 0.25                # half width of a source or drain strip on Metal1
 PAD = 0.25                  # half width of a gate contact pad
 BUS = 0.8                   # height of a Metal2 bus
-RIGHT = 59.5                # right edge of the rails and tracks
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -132,6 +138,11 @@ class Row:
         centre = self.strips[index]
         return box("Metal1", centre - STRIP, min(y1, self.bottom), centre + STRIP, max(y2, self.top))
 
+    def tab(self, index, y1, y2):
+        """A short widening of one strip, where a via lands on it."""
+        centre = self.strips[index]
+        return box("Metal1", centre - STRIP, y1, centre + STRIP, y2)
+
     def bar(self, left, right, below=True):
         """Gate bar of GatPoly along one end of the fingers."""
         y = self.bottom - 0.68 if below else self.top + 0.18
@@ -142,31 +153,26 @@ class Row:
         box("Cont", x - 0.08, y, x + 0.08, y + 0.16)
         return y + 0.08
 
+    def dummies(self):
+        """GatPoly stripes of the row's gate length at either end, off the Activ.
+        The outer diffusion strip is 0.34 um wide, so a stripe DUMMY_GAP from
+        the Activ stands 0.41 um from the outer gate, where the row's own
+        gates are 0.38 um apart."""
+        spans = [(self.left - DUMMY_GAP - self.length, self.left - DUMMY_GAP),
+                 (self.right + DUMMY_GAP, self.right + DUMMY_GAP + self.length)]
+        return [box("GatPoly", x1, self.bottom - 0.18, x2, self.top + 0.18) for x1, x2 in spans]
+
+
+def tie(stripe, y):
+    """A contact on a dummy stripe at y, centred; returns its centre."""
+    centre = (stripe[0] + stripe[2]) / 2
+    box("Cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+    return centre
+
 
 def via12(x, y1, y2):
     """Via1 where a strip at x meets a bus from y1 to y2."""
     cuts("Via1", x - STRIP, y1, x + STRIP, y2)
-
-
-def dummy(pcell, finger, length, x, y, rail_y, outer):
-    """A one-finger dummy with gate, source and drain on the rail at rail_y."""
-    row = Row(pcell, finger, length, 1, x, y)
-    below = rail_y < y
-    far = row.strips[outer]
-    gate_left, gate_right = row.gates[0]
-    if below:
-        # gate bar under the finger, contacted under the outer strip
-        row.bar(min(far - 0.15, gate_left), max(far + 0.15, gate_right))
-        row.contact(far)
-        for centre in row.strips:
-            box("Metal1", centre - STRIP, rail_y, centre + STRIP, row.top)
-    else:
-        # gate pad above the finger, both strips joined over it
-        box("GatPoly", gate_left, row.top, gate_right, row.top + 0.8)
-        row.contact((gate_left + gate_right) / 2, below=False)
-        box("Metal1", row.left - 0.1, row.top - 0.5, row.right + 0.1, row.top + 0.8)
-        box("Metal1", far - STRIP, row.bottom, far + STRIP, rail_y)
-    return row
 
 
 def tap(pcell, x, y, height, rail_y):
@@ -179,74 +185,66 @@ def tap(pcell, x, y, height, rail_y):
     return activ, metal
 
 
-# gnd rail and its substrate tie
-box("Metal1", 0.0, 0.0, RIGHT, RAIL)
-box("Metal2", 0.0, 0.0, RIGHT, RAIL)
-cuts("Via1", 0.0, 0.0, RIGHT, RAIL)
-place("ptap1", {"w": "50u", "l": "1.5u"}, 3.0, 0.5)
-
 # Heights of the rows and buses
 Y_N = 5.0
 FIRST_BUS = (Y_N + MIRROR[0] + 0.5, Y_N + MIRROR[0] + 0.5 + BUS)
 DIODE_BUS = (FIRST_BUS[1] + 0.6, FIRST_BUS[1] + 0.6 + BUS)
 Y_P = DIODE_BUS[1] + 2.5
 TAIL_BUS = (Y_P + PAIR[0] + 2.0, Y_P + PAIR[0] + 2.0 + BUS)
-OUT_HIGH = (TAIL_BUS[1] + 0.6, TAIL_BUS[1] + 0.6 + BUS)
-Y_R = OUT_HIGH[1] + 1.0
-VCC_RAIL = (Y_R + REFERENCE[0] + 0.6, Y_R + REFERENCE[0] + 0.6 + RAIL)
+PBIAS_LINE = (Y_P + 10.0, Y_P + 10.5)
+OUT_BUS = (Y_P + 40.0, Y_P + 40.0 + BUS)
+VCC_RAIL = (Y_P + LOAD[0] + 0.6, Y_P + LOAD[0] + 0.6 + RAIL)
 
-# NMOS rows, sources down to the gnd rail
+# Columns: the MIM spans the cell's width left of the driver
+MIM_X = 2.0
+X_D = MIM_X + 47.6 + 0.4
+
+# NMOS mirror row, sources down to the gnd rail
 tap("ptap1", 2.2, Y_N, MIRROR[0], RAIL)
-mirror_dummy_left = dummy("nmosHV", *MIRROR, 3.8, Y_N, RAIL, outer=0)
-mirror = Row("nmosHV", *MIRROR, 4, mirror_dummy_left.right + ROW_GAP, Y_N)
-mirror_dummy_right = dummy("nmosHV", *MIRROR, mirror.right + ROW_GAP, Y_N, RAIL, outer=1)
-middle_tap, _ = tap("ptap1", mirror_dummy_right.right + ROW_GAP, Y_N, MIRROR[0], RAIL)
-driver = Row("nmosHV", DRIVER[0], DRIVER[1], DRIVER[2], middle_tap.right + ROW_GAP, Y_N)
-right_tap, _ = tap("ptap1", driver.right + ROW_GAP, Y_N, DRIVER[0], RAIL)
+mirror = Row("nmosHV", *MIRROR, 4, 2.2 + 1.0 + ROW_GAP + MIRROR[1] + DUMMY_GAP, Y_N)
+mirror_dummies = mirror.dummies()
+middle_tap, _ = tap("ptap1", mirror_dummies[1][2] + ROW_GAP, Y_N, MIRROR[0], RAIL)
 
-# Mirror: sources s1 and s3 on gnd. The gate bar is contacted under the
+# Mirror dummies to gnd, contacted at their foot
+for stripe in mirror_dummies:
+    centre = tie(stripe, Y_N - 0.03)
+    box("Metal1", centre - STRIP, RAIL, centre + STRIP, Y_N + 0.1)
+
+# Mirror: sources s1 and s3 on gnd. The gate bar is contacted beside the
 # diode drains s0 and s4, which ties xmdiode's gate to its drain.
-mirror.bar(mirror.strips[0] - 0.15, mirror.strips[4] + 0.15)
+mirror.bar(mirror.gates[0][0], mirror.gates[3][1])
 for index in (1, 3):
     mirror.riser(index, RAIL, mirror.top)
 mirror.riser(2, mirror.bottom, mirror.top)
-for index in (0, 4):
-    mirror.contact(mirror.strips[index])
+for index, contact_x in ((0, mirror.gates[0][0] + 0.15), (4, mirror.gates[3][1] - 0.15)):
+    mirror.contact(contact_x)
     mirror.riser(index, mirror.bottom - 0.56, DIODE_BUS[1])
-    via12(mirror.strips[index], *DIODE_BUS)
+    strip = mirror.strips[index]
+    box("Metal1", min(strip, contact_x) - STRIP, mirror.bottom - 0.56,
+        max(strip, contact_x) + STRIP, mirror.bottom - 0.30)
+    via12(strip, *DIODE_BUS)
 box("Metal2", mirror.strips[0] - STRIP, DIODE_BUS[0], mirror.strips[4] + STRIP, DIODE_BUS[1])
 
-# Driver: sources s0, s2 and s4 on gnd, drains s1 and s3 up to the out bus.
-# Its gate bar is contacted under the drains and joins first on Metal2.
-OUT_LOW = (driver.top + 0.5, driver.top + 0.5 + BUS)
-GATE_LINE = (Y_N - 1.6, Y_N - 1.1)
-driver.bar(driver.gates[0][0], driver.gates[-1][1])
-for index in (0, 2, 4):
-    driver.riser(index, RAIL, driver.top)
-for index in (1, 3):
-    centre = driver.strips[index]
-    driver.contact(centre)
-    box("Metal1", centre - PAD, GATE_LINE[0], centre + PAD, Y_N - 0.3)
-    cuts("Via1", centre - PAD, GATE_LINE[0], centre + PAD, GATE_LINE[1])
-    driver.riser(index, driver.bottom, OUT_LOW[1])
-    via12(centre, *OUT_LOW)
-FIRST_TRACK = (RIGHT - 1.5, RIGHT - 0.5)     # first, Metal3 up to the zero resistor
-OUT_TRACK = (RIGHT - 4.5, RIGHT - 3.5)       # out, Metal3 up to the MIM
-first_riser = (middle_tap.left + 0.05, middle_tap.right - 0.05)
-box("Metal2", first_riser[0], GATE_LINE[0], FIRST_TRACK[1], GATE_LINE[1])
-box("Metal2", first_riser[0], GATE_LINE[0], first_riser[1], FIRST_BUS[1])
-box("Metal2", mirror.strips[2] - STRIP, FIRST_BUS[0], first_riser[1], FIRST_BUS[1])
-box("Metal2", driver.strips[1] - STRIP, OUT_LOW[0], OUT_TRACK[1], OUT_LOW[1])
+# Driver up the right edge: drain s0 on out, facing the cell, source s1 and a
+# tap on gnd. Its gate is contacted at the foot and joins first on Metal2.
+driver = Row("nmosHV", *DRIVER, 1, X_D, Y_N)
+driver_tap, _ = tap("ptap1", driver.right + ROW_GAP, Y_N, DRIVER[0], RAIL)
+RIGHT = driver_tap.right + 0.7
+driver.riser(1, RAIL, driver.top)
+driver.bar(*driver.gates[0])
+gate_x = sum(driver.gates[0]) / 2
+driver.contact(gate_x)
+box("Metal1", gate_x - PAD, Y_N - 1.2, gate_x + PAD, Y_N - 0.3)
+cuts("Via1", gate_x - PAD, Y_N - 1.2, gate_x + PAD, Y_N - 0.7)
+box("Metal2", gate_x - PAD, Y_N - 1.2, gate_x + PAD, FIRST_BUS[1])
+
+# first: the mirror's s2 along its bus to the driver's gate
+box("Metal2", mirror.strips[2] - STRIP, FIRST_BUS[0], gate_x + PAD, FIRST_BUS[1])
 
 # PMOS pair over the mirror, centred on the same strip s2
 pair_width = 4 * (PAIR[1] + 0.38) + 0.3
-pair_x = mirror.strips[2] - pair_width / 2
-pair = Row("pmosHV", *PAIR, 4, pair_x, Y_P)
-pair_dummy_left = dummy("pmosHV", *PAIR, pair.left - ROW_GAP - (PAIR[1] + 0.68), Y_P, VCC_RAIL[0], outer=0)
-pair_dummy_right = dummy("pmosHV", *PAIR, pair.right + ROW_GAP, Y_P, VCC_RAIL[0], outer=1)
-
-# One pSD over the pair and its dummies; their own would leave a notch.
-box("pSD", pair_dummy_left.left - 0.18, Y_P - 0.4, pair_dummy_right.right + 0.18, pair.top + 0.4)
+pair = Row("pmosHV", *PAIR, 4, mirror.strips[2] - pair_width / 2, Y_P)
+pair_dummies = pair.dummies()
 
 # Pair drains down to the buses they share with the mirror; s2 meets the
 # mirror's s2 in one strip.
@@ -286,88 +284,109 @@ box("Metal3", inm_pads[0] - PAD, pair.top + 0.9, inm_pads[1] + PAD, pair.top + 1
 for index in (1, 3):
     pair.riser(index, pair.bottom, TAIL_BUS[1])
     via12(pair.strips[index], *TAIL_BUS)
-box("Metal2", pair.strips[1] - STRIP, TAIL_BUS[0], pair.strips[3] + STRIP, TAIL_BUS[1])
 
-# Reference row: load, tail and bias diode on one gate bar, sources up to vcc
-reference_width = 7 * (REFERENCE[1] + 0.38) + 0.3
-reference = Row("pmosHV", *REFERENCE, 7, mirror.strips[2] - reference_width / 2, Y_R)
-reference.bar(reference.gates[0][0], reference.strips[7] + 0.15)
-for index in (0, 2, 4, 6):
-    reference.riser(index, reference.bottom, VCC_RAIL[0])
-for index in (1, 5):
-    reference.riser(index, OUT_HIGH[0], reference.top)
-    via12(reference.strips[index], *OUT_HIGH)
-reference.riser(3, TAIL_BUS[0], reference.top)
-via12(reference.strips[3], *TAIL_BUS)
-box("Metal2", reference.strips[1] - STRIP, OUT_HIGH[0], OUT_TRACK[1], OUT_HIGH[1])
-
-# pbias: the diode's drain s7 on the gate bar, out on Metal3 to the bias rppd
-reference.contact(reference.strips[7])
-reference.riser(7, reference.bottom - 0.56, reference.top)
-PBIAS_LINE = (reference.bottom + 4.0, reference.bottom + 4.5)
-stack("Metal1", "Metal3", reference.strips[7] - STRIP, PBIAS_LINE[0],
-      reference.strips[7] + STRIP, PBIAS_LINE[1])
-
-# vcc rail with the n-well tie under it; the pair dummies and well taps rise to it
-box("Metal1", 3.0, VCC_RAIL[0], RIGHT, VCC_RAIL[1])
-box("Metal2", 3.0, VCC_RAIL[0], RIGHT, VCC_RAIL[1])
-cuts("Via1", 3.0, VCC_RAIL[0], RIGHT, VCC_RAIL[1])
-place("ntap1", {"w": f"{reference.right - reference.left:.2f}u", "l": "1u"}, reference.left, VCC_RAIL[0] + 0.75)
-for row, side in ((pair_dummy_left, -1), (pair_dummy_right, 1)):
-    edge = row.left - ROW_GAP - 1.0 if side < 0 else row.right + ROW_GAP
-    _, metal = tap("ntap1", edge, Y_P, PAIR[0], VCC_RAIL[0])
+# n-well taps beside the pair, up to the vcc rail; the pair dummies tie to them
+well_taps = []
+for stripe, side in zip(pair_dummies, (-1, 1)):
+    edge = stripe[0] - ROW_GAP - 1.0 if side < 0 else stripe[2] + ROW_GAP
+    activ, metal = tap("ntap1", edge, Y_P, PAIR[0], VCC_RAIL[0])
+    well_taps.append(activ)
+    centre = tie(stripe, pair.top + 0.03)
     if side < 0:
-        box("Metal1", metal.left, row.top - 0.5, row.left, row.top + 0.8)
+        box("Metal1", metal.left, pair.top - 0.2, centre + STRIP, pair.top + 0.3)
     else:
-        box("Metal1", row.right, row.top - 0.5, metal.right, row.top + 0.8)
+        box("Metal1", centre - STRIP, pair.top - 0.2, metal.right, pair.top + 0.3)
 
-# n-well and thick oxide over the PMOS rows, thick oxide over the NMOS rows
-well_left = pair_dummy_left.left - ROW_GAP - 1.0 - 0.7
-well_right = pair_dummy_right.right + ROW_GAP + 1.0 + 0.7
+# Bias, tail and load devices beside the pair on one pbias gate bar, sources
+# up to vcc: tail drain s0 to the tail bus, bias drain s1 on the bar, load
+# drain s1 to the out bus.
+tail = Row("pmosHV", *TAIL, 1, well_taps[1].right + ROW_GAP, Y_P)
+bias = Row("pmosHV", *BIAS, 1, tail.right + 1.0, Y_P)
+load = Row("pmosHV", *LOAD, 1, bias.right + 1.0, Y_P)
+tail.bar(tail.gates[0][0], load.gates[0][1])
+tail.riser(1, tail.bottom, VCC_RAIL[0])
+bias.riser(0, bias.bottom, VCC_RAIL[0])
+load.riser(0, load.bottom, VCC_RAIL[0])
+tail.riser(0, tail.bottom, tail.top)
+via12(tail.strips[0], *TAIL_BUS)
+box("Metal2", pair.strips[1] - STRIP, TAIL_BUS[0], tail.strips[0] + STRIP, TAIL_BUS[1])
+
+# pbias: the bias drain on the gate bar, out on Metal3 to the bias rppd
+bias.contact(bias.strips[1])
+bias.riser(1, bias.bottom - 0.56, bias.top)
+stack("Metal1", "Metal3", bias.strips[1] - STRIP, PBIAS_LINE[0], bias.strips[1] + STRIP, PBIAS_LINE[1])
+
+# out: the load drain across to the driver drain on Metal2
+load.tab(1, OUT_BUS[0] - 0.2, OUT_BUS[1] + 0.2)
+driver.tab(0, OUT_BUS[0] - 0.2, OUT_BUS[1] + 0.2)
+via12(load.strips[1], *OUT_BUS)
+via12(driver.strips[0], *OUT_BUS)
+box("Metal2", load.strips[1] - STRIP, OUT_BUS[0], driver.strips[0] + STRIP, OUT_BUS[1])
+
+# A well tap along the load, whose middle is otherwise beyond the kit's
+# 20 um from any tap (LU.a). It stops short of the rail's tap, since their
+# nBuLay must not come within 1.5 um (NBL.b).
+load_tap, _ = tap("ntap1", load.right + ROW_GAP, Y_P, LOAD[0] - 2.0, VCC_RAIL[0])
+
+# vcc rail with the n-well tie under it; Metal2 alone crosses the driver
+well_left = well_taps[0].left - 0.7
+well_right = load_tap.right + 0.7
+box("Metal1", 3.0, VCC_RAIL[0], well_right, VCC_RAIL[1])
+box("Metal2", 3.0, VCC_RAIL[0], RIGHT, VCC_RAIL[1])
+cuts("Via1", 3.0, VCC_RAIL[0], well_right, VCC_RAIL[1])
+place("ntap1", {"w": f"{load_tap.right - well_taps[0].left:.2f}u", "l": "1u"}, well_taps[0].left, VCC_RAIL[0] + 0.75)
+
+# n-well and thick oxide over the PMOS devices, thick oxide over the NMOS rows
 box("NWell", well_left, Y_P - 0.8, well_right, VCC_RAIL[1] + 0.2)
 box("ThickGateOx", well_left, Y_P - 0.8, well_right, VCC_RAIL[0] + 0.1)
-box("ThickGateOx", 2.2 - 0.7, Y_N - 0.8, right_tap.right + 0.7, driver.top + 0.6)
+box("ThickGateOx", 2.2 - 0.7, Y_N - 0.8, middle_tap.right + 0.7, mirror.top + 0.6)
+box("ThickGateOx", driver.left - 0.7, Y_N - 0.8, RIGHT, driver.top + 0.6)
 
-# Miller MIM over the vcc rail: Metal5 bottom plate on out, TopMetal1 top plate on zero
-MIM_X, MIM_Y = 5.0, VCC_RAIL[1] + 2.0
+# gnd rail and its substrate tie
+box("Metal1", 0.0, 0.0, RIGHT, RAIL)
+box("Metal2", 0.0, 0.0, RIGHT, RAIL)
+cuts("Via1", 0.0, 0.0, RIGHT, RAIL)
+place("ptap1", {"w": f"{RIGHT - 6.0:.2f}u", "l": "1.5u"}, 3.0, 0.5)
+
+# Miller MIM at the top, its Metal5 bottom plate on out, TopMetal1 top plate on zero
+MIM_Y = driver.top - 47.0
 miller = place("cmim", MILLER, MIM_X, MIM_Y)
 plate = shapes_of(miller, "Metal5", MIM_X, MIM_Y)[0]
 mim = shapes_of(miller, "MIM", MIM_X, MIM_Y)[0]
 
-# out: driver bus and load bus joined on Metal3, up to the bottom plate
-out_top = plate.bottom + 3.0
-box("Metal3", OUT_TRACK[0], OUT_LOW[0], OUT_TRACK[1], out_top)
-cuts("Via2", OUT_TRACK[0], OUT_LOW[0], OUT_TRACK[1], OUT_LOW[1])
-cuts("Via2", OUT_TRACK[0], OUT_HIGH[0], OUT_TRACK[1], OUT_HIGH[1])
-stack("Metal3", "Metal5", OUT_TRACK[0], out_top - 2.0, OUT_TRACK[1], out_top)
-box("Metal5", plate.right - 1.0, out_top - 2.0, OUT_TRACK[1], out_top)
+# out: the driver drain up to the bottom plate beside it
+out_y = mim.center().y
+stack("Metal1", "Metal5", driver.strips[0] - 0.4, out_y - 1.0, driver.strips[0] + 0.4, out_y + 1.0)
+box("Metal5", plate.right - 1.0, out_y - 1.0, driver.strips[0] + 0.4, out_y + 1.0)
 
-# Zero resistor beside the MIM: first below, zero above, up to the top plate
-zero_y = mim.center().y - 2.0
-zero = place("rppd", ZERO_RES, FIRST_TRACK[0], zero_y)
-heads = sorted(shapes_of(zero, "Metal1", FIRST_TRACK[0], zero_y), key=lambda b: b.bottom)
+# Zero resistor under the MIM: first below, zero above, up to the top plate
+ZERO_X = X_D - 5.0
+zero_y = VCC_RAIL[1] + 3.0
+zero = place("rppd", ZERO_RES, ZERO_X, zero_y)
+heads = sorted(shapes_of(zero, "Metal1", ZERO_X, zero_y), key=lambda b: b.bottom)
 first_head, zero_head = heads[0], heads[-1]
+FIRST_TRACK = (ZERO_X, ZERO_X + 1.0)
 stack("Metal1", "Metal3", FIRST_TRACK[0], first_head.bottom - 1.0, FIRST_TRACK[1], first_head.top)
-box("Metal3", FIRST_TRACK[0], GATE_LINE[0], FIRST_TRACK[1], first_head.top)
-cuts("Via2", FIRST_TRACK[0], GATE_LINE[0], FIRST_TRACK[1], GATE_LINE[1])
-strap = (FIRST_TRACK[0] - 0.6, zero_head.bottom, FIRST_TRACK[1] + 0.4, zero_head.bottom + 2.4)
+box("Metal3", FIRST_TRACK[0], FIRST_BUS[0], FIRST_TRACK[1], first_head.top)
+cuts("Via2", FIRST_TRACK[0], FIRST_BUS[0], FIRST_TRACK[1], FIRST_BUS[1])
+strap = (ZERO_X - 0.5, zero_head.bottom, ZERO_X + 1.5, zero_head.bottom + 2.4)
 stack("Metal1", "TopMetal1", *strap)
-box("TopMetal1", mim.right - 5.0, strap[1], strap[2], strap[3])
+box("TopMetal1", strap[0], strap[1], strap[2], mim.bottom + 2.0)
 
 # Bias rppd up the left edge: gnd at the foot, pbias at the head
 bias_y = RAIL + 0.5
-bias = place("rppd", BIAS_RES, 0.0, bias_y)
-heads = sorted(shapes_of(bias, "Metal1", 0.0, bias_y), key=lambda b: b.bottom)
+bias_res = place("rppd", BIAS_RES, 0.0, bias_y)
+heads = sorted(shapes_of(bias_res, "Metal1", 0.0, bias_y), key=lambda b: b.bottom)
 foot, head = heads[0], heads[-1]
 box("Metal1", foot.left, RAIL - 0.5, foot.right, foot.top)
 stack("Metal1", "Metal3", head.left, head.bottom, head.right, head.top + 1.0)
 box("Metal3", head.left, PBIAS_LINE[0], head.right, head.top + 1.0)
-box("Metal3", head.left, PBIAS_LINE[0], reference.strips[7] + STRIP, PBIAS_LINE[1])
+box("Metal3", head.left, PBIAS_LINE[0], bias.strips[1] + STRIP, PBIAS_LINE[1])
 
 # Port labels
 label("Metal2.label", "inp", inp_pads[0], Y_P - 1.3)
 label("Metal2.label", "inm", inm_pads[0], pair.top + 1.3)
-label("Metal2.label", "out", (driver.strips[1] + driver.strips[3]) / 2, sum(OUT_LOW) / 2)
+label("Metal2.label", "out", (load.strips[1] + driver.strips[0]) / 2, sum(OUT_BUS) / 2)
 label("Metal2.label", "vcc", RIGHT - 8.0, sum(VCC_RAIL) / 2)
 label("Metal2.label", "gnd", RIGHT - 8.0, RAIL / 2)
 

@@ -70,7 +70,7 @@ LAYERS = {
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "ThickGateOx": (44, 0),
-    "Metal1.label": (8, 25), "Metal2.label": (10, 25),
+    "Metal1.label": (8, 25), "Metal2.label": (10, 25), "pSD": (14, 0), "SalBlock": (28, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # cut layer between METALS[i] and METALS[i + 1]: size, array space, enclosure
@@ -160,6 +160,22 @@ def resistor(drawing, pcell, params, x, y):
     cell, trans = drawing.place(pcell, {"w": um(params["w"]), "l": um(params["l"])}, x, y)
     bars = drawing.shapes_of(cell, "Metal1", trans)
     return min(bars, key=lambda b: b.top), max(bars, key=lambda b: b.top)
+
+
+def dummy_resistor(drawing, params, x, y):
+    """The rppd body, implant, salicide block and end contacts without the
+    resistor marker: the units see the same poly around them, and the
+    extraction sees gnd wiring instead of a device."""
+    w, l = params["w"], params["l"]
+    drawing.box("GatPoly", x, y - 0.43, x + w, y + l + 0.43)
+    drawing.box("pSD", x - 0.18, y - 0.61, x + w + 0.18, y + l + 0.61)
+    drawing.box("SalBlock", x - 0.2, y, x + w + 0.2, y + l)
+    count = int((w - 0.14 + 0.18) / 0.34 + 1e-6)
+    for end, cut in ((y - 0.43, y - 0.36), (y + l, y + l + 0.2)):
+        drawing.box("Metal1", x + 0.02, end, x + w - 0.02, end + 0.43)
+        for index in range(count):
+            left = x + 0.07 + index * 0.34
+            drawing.box("Cont", left, cut, left + 0.16, cut + 0.16)
 
 
 def tie(drawing, x, y1, y2):
@@ -353,7 +369,7 @@ def build(path):
         for column in range(-1, COLUMNS + 1):
             x = column_x(row, column) + 0.84 - UNIT_RES["w"] / 2
             far = -SOURCE_GAP - 2 * UNIT_RES["l"] - GROUND_GAP
-            resistor(drawing, "rppd", UNIT_RES, x, min(ry(row, far), ry(row, far + UNIT_RES["l"])))
+            dummy_resistor(drawing, UNIT_RES, x, min(ry(row, far), ry(row, far + UNIT_RES["l"])))
             near = ry(row, -SOURCE_GAP - UNIT_RES["l"] - GROUND_GAP + 0.13)
             end = GND[1] - 0.5 if row == 0 else ry(row, far - 0.43)
             box("Metal1", x + 0.02, near, x + UNIT_RES["w"] - 0.02, end)
