@@ -59,7 +59,8 @@ curves:
 # Every configuration at once, each run's log printed at the end. signoff gives
 # each planted fault an equal share of its runs, so with three faults and 8 runs
 # the eye25 rerun would take two rounds; 12 runs give each fault four.
-SIGNOFF_CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+# rouvane comes first, as it takes by far the longest.
+SIGNOFF_CONFIGS := rouvane $(filter-out rouvane,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 SIGNOFF_RUNS := 12
 
 signoff: layout

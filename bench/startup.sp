@@ -61,7 +61,7 @@ set wr_singlescale
 foreach order 0 1 2
   alterparam order=$order
   reset
-  tran 1n 12u 0 2n
+  tran 1n 12u 0 10n
   meas tran gate_oxide_max_v max v(gateoxide)
   print gate_oxide_max_v
   wrdata startup$order all
