@@ -19,6 +19,7 @@ iproben 0 xdut.casbn dc 0 ac 0
 set num_threads=1
 foreach polarity 0 1
   alterparam polarity=$polarity
+  rusage time
   reset
 
   * bandwidth
@@ -35,6 +36,7 @@ foreach polarity 0 1
   * tail node against 0.7 vref, with the input held as under data
   * The tail is one rsil, so its current over 0.7 vref over that rsil is this voltage ratio.
   alterparam held=1
+  rusage time
   reset
   op
   let tail_v = v(xdut.tail)

@@ -24,10 +24,12 @@ foreach polarity 0 1
 
     * each held level from its own operating point
     alterparam held=1
+    rusage time
     reset
     tran 10p 0.5n 0 10p
     wrdata ends_pol{$polarity}_code{$code}_high all
     alterparam held=-1
+    rusage time
     reset
     tran 10p 0.5n 0 10p
     wrdata ends_pol{$polarity}_code{$code}_low all

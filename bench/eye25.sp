@@ -25,6 +25,7 @@ set wr_vecnames
 set wr_singlescale
 foreach polarity 0 1
   alterparam polarity=$polarity
+  rusage time
   reset
 
   * bias at rest, each level from its own operating point as in the bias bench
@@ -39,7 +40,7 @@ foreach polarity 0 1
 
   * data
   alter vheld dc = 0
-  tran 2p 14.7n 0 5p
+  tran 2p 14.1n 0 10p
   let vdiff = v(modulatorp) - v(modulatorn)
   wrdata eye25_pol$polarity all
 

@@ -18,10 +18,11 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 alterparam polarity=1
+rusage time
 reset
 foreach photo 1 0
   alter vlight dc = $photo
-  tran 2p 9.1n 0 5p
+  tran 2p 9.1n 0 10p
   let vdiff = v(outp) - v(outn)
   wrdata photo$photo vdiff
 end

@@ -13,7 +13,7 @@ bsourcen sourcen 0 v = vdd - 0.4 - 0.1*v(data)
 
 .control
 set num_threads=1
-tran 2p 8.6n 0 5p
+tran 2p 8.6n 0 10p
 let supplied = -(v(vccsupply)*i(vcc) + v(vlpsupply)*i(vlp) + v(vlnsupply)*i(vln) + v(vref)*i(vref) + v(pol)*i(vpol) + v(t5)*i(vt5) + v(t4)*i(vt4) + v(t3)*i(vt3) + v(t2)*i(vt2) + v(t1)*i(vt1) + v(t0)*i(vt0))
 * one whole PRBS7 period after the held bits
 meas tran power_w avg supplied from=3.5n to=8.58n

@@ -18,8 +18,9 @@ set wr_vecnames
 set wr_singlescale
 foreach polarity 0 1
   alterparam polarity=$polarity
+  rusage time
   reset
-  tran 2p 44.6n 0 5p
+  tran 2p 44.6n 0 10p
   let vdiff = v(modulatorp) - v(modulatorn)
   wrdata settle25_pol$polarity vdiff
 end

@@ -60,6 +60,7 @@ set wr_vecnames
 set wr_singlescale
 foreach order 0 1 2
   alterparam order=$order
+  rusage time
   reset
   tran 1n 12u 0 10n
   meas tran gate_oxide_max_v max v(gateoxide)

@@ -1,4 +1,7 @@
-"""CPU time of every bench run and layout step of one or more sign-off runs."""
+"""CPU time of every bench run and layout step of one or more sign-off runs.
+
+ngspice's reset zeroes its analysis time, so the decks print it before each
+reset and at the end, and every figure in a run's logs is summed."""
 import json
 import re
 import sys

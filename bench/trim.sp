@@ -40,6 +40,7 @@ set num_threads=1
 alterparam photo=0
 foreach polarity 0 1
   alterparam polarity=$polarity
+  rusage time
   reset
   dc vcode -1 64 1
   if $polarity = 0

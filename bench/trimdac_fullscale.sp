@@ -43,6 +43,7 @@ vsensen emittern casn 0
 set num_threads=1
 foreach polarity 0 1
   alterparam polarity=$polarity
+  rusage time
   reset
   * points: code 63 and 0 with the master on, then both with it off; the
   * first point has every node driven, which the operating point needs

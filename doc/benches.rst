@@ -267,15 +267,21 @@ package, so a stage that loses more than that share would take the driver under
 limit is what its bench gave at slow with the schematic's wiring estimates, the
 state in which the driver met its rows.
 
-The benches that carry the PRBS pattern (``eye25``, ``eye32``, ``photo`` and
-``power``) limit the time step to 2 ps. The extraction splits each hv NMOS into
+The benches that carry the PRBS pattern (``eye25``, ``eye32``, ``photo``,
+``power``, ``settle25`` and the model bench's transistor eye) let the time step
+grow to 10 ps, ``eye32`` to 5 ps and ``startup`` to 10 ns; ngspice's truncation-error control
+still takes short steps at every edge. The extraction splits each hv NMOS into
 one device a finger, which made these runs about three times slower. Against
 0.5 ps a 1 ps limit moved the eye ratio at typical by 0.003 and halved the time,
-and against 1 ps the 2 ps limit moved the eye ratio by 0.004 at tt and 0.005 at
+and against 1 ps a 2 ps limit moved the eye ratio by 0.004 at tt and 0.005 at
 fast, the swing by 0.2% and ``bias_shift_mv`` by at most 0.3 mV, and cut the analysis
-time of ``eye25`` by a third (``signoff sim`` runs at tt and fast). The model
-bench's own transistor eye now takes 2 ps as well, and the sign-off run gave a
-model_agreement of 5.9% at fast with it (4.1% at 1 ps on the earlier core). For the same reason the high hold before the pattern lasts 0.5 ns, down
+time of ``eye25`` by a third (``signoff sim`` runs at tt and fast). Against 2 ps
+the 10 ps limit moved the swing at tt by 0.07%, the eye ratio by 0.0006, the
+ripple by 0.03 mV and ``bias_shift_mv`` by 0.01 mV, with 24% fewer time points
+(hand runs of the ``eye25`` deck at tt on the extracted core; 5 ps gave the
+same figures within 0.0001), and ``startup``'s 10 ns limit moved its settling
+time by 3 ns and its largest Vce by 0.5 mV against 2 ns (see
+``failures.rst``, "Sign-off over 30 minutes with every leaf drawn"). For the same reason the high hold before the pattern lasts 0.5 ns, down
 from 3 ns. The run starts from the held-high operating point, self-heating
 included, so a longer high hold changes nothing. The 3 ns low hold stays,
 because it lets the other switch warm up, and the midpoint under data depends

@@ -379,7 +379,15 @@ Bias amplifier implants
 
 In the first ``biasamp`` layout the input pair's dummies sat 0.6 um from the
 pair, so the PMOS cells' own pSD shapes were 0.24 um apart, under the 0.31 um
-of pSD.b. One pSD shape now covers the pair and its dummies.
+of pSD.b. One pSD shape covered the pair and its dummies. The dummies are now
+GatPoly stripes without Activ (see "Sign-off over 30 minutes with every leaf
+drawn"), and the pair keeps its own cell's pSD.
+
+When the bias amplifier was redrawn with one finger for its tail, load and
+driver, two more rules failed. The middle of the load's 64 um finger sat more
+than 20 um from any n-well tap (LU.a), so an ntap strip now runs beside it up
+to the ``vcc`` rail. That tap's nBuLay then came 0.87 um from the rail tap's,
+under the 1.5 um of NBL.b, and it now stops 2 um short of the rail.
 
 Cascode bias level with fewer sink fingers
 ------------------------------------------
@@ -411,8 +419,8 @@ which adds 1 nA a volt to every node. The whole ``power`` run at tt gave
 224.82 mW with and without it, and the ``bias`` bench at tt (four samples,
 ``signoff sim``) gave errors of 0.80 to 1.45 mV with it and 0.83 to 1.43 mV
 without, with the same codes. Replacing the trim DAC's rows of dummy resistors
-by plain poly saved nothing further once the shunt was in, so the dummies stay
-resistors.
+by plain poly saved nothing in that 2 ns run once the shunt was in, so the
+dummies stayed resistors until the longer runs below showed what they cost.
 
 Trim DAC full scale short at slow
 ---------------------------------
@@ -440,3 +448,66 @@ The trim DAC's layout also failed DRC twice on the way: a pSD and EXTBlock
 notch between two reference resistors (now 2 um apart) and overlapping Via2
 where a DAC drop met the bit 5 and bit 4 switches' drain buses (those vias are
 gone).
+
+Sign-off over 30 minutes with every leaf drawn
+----------------------------------------------
+
+With every leaf drawn, ``.ci/run`` on a clean clone took 56 minutes. The
+``rouvane`` run spent 32 minutes on its rows and 22 on the faults, and a run
+of ``photo`` or ``eye25`` took 12 to 17 minutes of analysis. In hand runs of
+the first 5 ns of the ``eye25`` deck at tt (one polarity, on the extraction of
+that sign-off run), loading the devices took 80% of the time, 6.8 ms for each
+Newton iteration, and the extraction holds one device for every drawn finger.
+Merging each cell's parallel fingers in a copy of the netlist took that to
+2.9 ms. The predriver's 144 sink fingers cost 1.8 ms of it, the decoupling
+bank's 100 fingers 1.4 ms, and the trim DAC's 78 dummy resistors and six
+dummy transistors 0.5 ms.
+
+We redrew the static parts with fewer fingers. The predriver's tail, follower
+sinks and level sinks now have 8, 12 and 6 fingers instead of 48, 36 and 12
+(44 devices), the bias amplifier has one finger each for its reference, tail,
+load and driver with GatPoly dummies that are not devices (12 devices instead
+of 23), and the trim DAC's dummy resistor rows keep the rppd's poly, implant
+and salicide block without its resistor marker, so the extraction sees gnd
+wiring. Since a finger costs about 14 us of every iteration whatever its
+width, we first tried fingers up to 120 um long, but two things limit them in
+the predriver. The kit's model adds about 1.7 ohm for each square of gate to
+its 35 ohm a device, so a 90 um finger of 0.5 um sits behind about 335 ohm. Through the sink's gate-drain
+capacitance the follower then drives its own sink, and four such fingers a side
+took the predriver's bandwidth at slow to 16.7 GHz against its 17.8. The
+follower sinks keep 30 um fingers. A long finger also needs a collecting trunk
+as long as itself for the current rating, whose edge capacitance added 12 to
+24 fF on each drain at 120 um fingers, so no sink finger is longer than 60 um.
+With an odd finger count one end strip is an unshared drain, which doubled a
+one-finger level sink's drain junction, so every count is even with sources at
+both ends. A tie column beside a drain strip raised ``pairtail`` to gnd from 24
+to 42 fF, so ties stand on the source side. The predriver row at slow went
+from 19.0 to 18.4 GHz and ``pairtail`` gained 8 fF (``signoff run`` of its
+configuration). The decoupling bank keeps its 100 fingers, since its series
+resistance is 52 ohm over their count and the ripple row is already open.
+
+The PRBS benches now let the time step grow to 10 ps instead of 2 ps (5 ps
+for ``eye32``), and ``startup`` to 10 ns instead of 2 ns; the truncation-error
+control still takes short steps at every edge. A hand run of the whole
+``eye25`` deck at tt on the same extraction moved the swing by 0.07%, the eye
+ratio by 0.0006 and the ripple by 0.03 mV, with 24% fewer time points. The
+``eye25`` record also ends 0.6 ns earlier, 0.36 ns after the pattern, which
+still leaves the eye measurement its eight unit intervals of delay. ``startup`` at tt on the new
+core (``signoff sim`` against a hand run of its deck) moved the settling time
+by 3 ns and the largest Vce by 0.5 mV, and took 31 s instead of 106 s.
+In the same 5 ns hand run, the three changes of layout took an iteration to
+4.3 ms, and with the longer steps the run took 49 s instead of 108 s.
+
+The first clean-clone run with these changes (5 ps steps) took 35 minutes, 19
+for the rows and 15 for the faults. In both parts an ``eye25`` run set the
+length: it took about 17 minutes among twelve runs on the eight cores, against
+about 7 minutes alone, and the faults rerun it at four corners after every row
+has run. Two more findings came from that run. ngspice's ``reset`` zeroes its
+analysis time, so ``make times`` had counted only the last polarity or supply
+order of ``eye25``, ``startup``, ``trim`` and ``ends``; the decks now print it
+before each reset. And an ``eye25`` record of one PRBS7 period instead of two
+would save a third of its time, but the records of that run read over their
+first period alone put ``bias_shift_mv`` at 21.3 mV at cold, over the 20 mV of
+``bias_under_data``, and the ripple 25% higher, because the first period still
+carries the step out of the low hold. The record keeps both periods.
+

@@ -18,7 +18,7 @@ xmastern vcc reference masterdrain gnd sg13_hv_nmos w=15u l=0.5u ng=1
 * Every unit is its own instance, so each draws its own mismatch.
 
 * Bit 5
-xswitch5 dac t5 bit5 gnd sg13_hv_nmos w=160u l=0.5u ng=4  $ 5 um a unit, 45 to 65 mV at full current at tt
+xswitch5 dac t5 bit5 gnd sg13_hv_nmos w=160u l=0.5u ng=2  $ 5 um a unit, 45 to 65 mV at full current at tt
 xunit5_0 bit5 tbias source5_0 gnd sg13_hv_nmos w=40u l=1u ng=1
 xrunit5_0 source5_0 gnd gnd rppd w=2u l=19u
 xunit5_1 bit5 tbias source5_1 gnd sg13_hv_nmos w=40u l=1u ng=1
@@ -85,7 +85,7 @@ xunit5_31 bit5 tbias source5_31 gnd sg13_hv_nmos w=40u l=1u ng=1
 xrunit5_31 source5_31 gnd gnd rppd w=2u l=19u
 
 * Bit 4
-xswitch4 dac t4 bit4 gnd sg13_hv_nmos w=80u l=0.5u ng=2
+xswitch4 dac t4 bit4 gnd sg13_hv_nmos w=80u l=0.5u ng=1
 xunit4_0 bit4 tbias source4_0 gnd sg13_hv_nmos w=40u l=1u ng=1
 xrunit4_0 source4_0 gnd gnd rppd w=2u l=19u
 xunit4_1 bit4 tbias source4_1 gnd sg13_hv_nmos w=40u l=1u ng=1
@@ -178,8 +178,8 @@ xpolbottom select reference gnd rppd w=0.5u l=192u
 xseldecouple select gnd cap_cmim w=36u l=36u
 
 * Steering pair
-xsteerp casp select dac gnd sg13_hv_nmos w=600u l=0.5u ng=10   $ 0.25 pF off, 0.5 pF on in saturation
-xsteern casn reference dac gnd sg13_hv_nmos w=600u l=0.5u ng=10
+xsteerp casp select dac gnd sg13_hv_nmos w=600u l=0.5u ng=6    $ 0.3 pF off, 0.7 pF on in saturation
+xsteern casn reference dac gnd sg13_hv_nmos w=600u l=0.5u ng=6
 
 * Keep-alive sinks
 xkeepp casp nbias keepsourcep gnd sg13_hv_nmos w=16u l=0.5u ng=1  $ 0.4 mA at the nbias density

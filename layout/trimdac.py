@@ -1,4 +1,5 @@
 # Trim DAC layout: unit array, switches, steering pair, references and keep-alive sinks (ip/trimdac.sp)
+import math
 import os
 import sys
 
@@ -11,13 +12,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # Device sizes, as in ip/trimdac.sp (um)
 UNIT = {"w": 40.0, "l": 1.0, "ng": 1}                  # xunit*, xmaster
 UNIT_RES = {"w": 2.0, "l": 19.0}                       # xrunit*, xrmaster (rppd)
-SWITCH = {5: {"w": 160.0, "l": 0.5, "ng": 4},          # xswitch5 to xswitch0
-          4: {"w": 80.0, "l": 0.5, "ng": 2},
+SWITCH = {5: {"w": 160.0, "l": 0.5, "ng": 2},          # xswitch5 to xswitch0
+          4: {"w": 80.0, "l": 0.5, "ng": 1},
           3: {"w": 40.0, "l": 0.5, "ng": 1},
           2: {"w": 20.0, "l": 0.5, "ng": 1},
           1: {"w": 10.0, "l": 0.5, "ng": 1},
           0: {"w": 5.0, "l": 0.5, "ng": 1}}
-STEER = {"w": 600.0, "l": 0.5, "ng": 10}               # xsteerp, xsteern
+STEER = {"w": 600.0, "l": 0.5, "ng": 6}                # xsteerp, xsteern
 COPY = {"w": 15.0, "l": 0.5, "ng": 1}                  # xmasterp, xmastern
 REPLICA = {"w": 20.0, "l": 0.5, "ng": 1}               # xreplica
 KEEP = {"w": 16.0, "l": 0.5, "ng": 1}                  # xkeepp, xkeepn
@@ -31,10 +32,23 @@ REF_CAP = {"w": 40.0, "l": 40.0}                       # xrefcap (cmim)
 DECOUPLE = {"w": 36.0, "l": 36.0}                      # xrefdecouple, xseldecouple (cmim)
 
 # Current capacity from the process specification (11 years at 105 C):
-# Metal1 1 mA/um, Metal2 to Metal5 2 mA/um. Full scale is 6.2 mA at tt and
-# 7.0 mA at fast, so a steering drain strip carries up to 1.4 mA and a bit 5
-# or bit 4 switch strip up to 1.8 mA: those strips stack Metal1, Metal2 and
-# Metal3 (1.9 mA), and their source strips Metal1 and Metal2 (1.5 mA).
+# Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a Via1, taken for Via2
+# and Via3 too. Full scale is 6.2 mA at tt and 7.0 mA at fast, so one
+# steering device carries up to 7.0 mA, the bit 5 switch 3.6 mA and the bit 4
+# switch 1.8 mA. Their fingers (100 um and 80 um) are too long for a strip to
+# carry its share to a bus at the end, so Metal2 bars tap the strips, source
+# bars at most TAP apart and a drain bar halfway between, and run into a
+# Metal2 source trunk on one side and a Metal3 drain trunk on the other. A
+# trunk, the riser under it and the dac track each take the device's whole
+# current.
+TAP = 12.0
+BAR = 1.5
+TRUNK_GAP = 0.5         # end strip of the other kind to a trunk
+CONTACT_GAP = 0.5       # trunk to the gate contact beyond it
+STEER_TRUNK = 3.6       # 7.0 mA
+SWITCH_TRUNK = {5: 2.0, 4: 1.45}    # 3.6 mA and 1.8 mA, with Via2 and Via3 for it
+SWITCH_RISER = {3: 1.45, 2: 1.0}    # 0.9 mA and 0.45 mA at fast, three and two vias a cut
+DAC_TRACK = 3.6
 
 # Unit array: two rows of 32 columns, one ring of dummies. The upper row sits
 # half a pitch to the right, so the drain stubs of both rows reach the channel
@@ -48,8 +62,8 @@ LINE_SPACE = 0.5
 
 # Channel lines, bottom up: net and Metal2 width. Each carries up to its bit's
 # current at fast (bit 5 3.6 mA).
-LINES = [("masterdrain", 0.5), ("bit0", 0.5), ("bit1", 0.5), ("bit2", 0.5),
-         ("bit3", 0.6), ("bit4", 1.0), ("bit5", 2.0)]
+LINES = [("masterdrain", 0.5), ("bit0", 0.5), ("bit1", 0.5), ("bit2", 1.0),
+         ("bit3", 1.45), ("bit4", 1.0), ("bit5", 2.0)]
 
 # Floor plan heights and widths (um)
 GND = (0.0, 3.0)        # bottom gnd bus
@@ -189,13 +203,41 @@ def riser(drawing, x, y1, y2, width=LANE, layer="Metal3"):
 
 
 # Transistors outside the array
+def tapped_plan(params, trunk, drain_side):
+    """Strips, trunks and gate bar ends of a tapped device relative to its
+    PCell origin. Sources are the even strips, so an even finger count has
+    sources at both ends and every drain strip is shared by two fingers."""
+    count = params["ng"] + 1
+    centres = [0.15 + index * (params["l"] + 0.38) for index in range(count)]
+    drain = [index % 2 == 1 for index in range(count)]
+    half = [0.19 if is_drain else 0.25 for is_drain in drain]
+
+    def trunk_span(side, own):
+        # over its own end strip, or clear of a strip of the other kind
+        end = 0 if side < 0 else count - 1
+        if drain[end] == own:
+            inner = centres[end] - side * half[end]
+        else:
+            inner = centres[end] + side * (half[end] + TRUNK_GAP)
+        return tuple(sorted((inner, inner + side * trunk)))
+
+    drain_trunk = trunk_span(drain_side, True)
+    source_trunk = trunk_span(-drain_side, False)
+    left = min(drain_trunk[0], source_trunk[0]) - CONTACT_GAP - 0.6
+    right = max(drain_trunk[1], source_trunk[1]) + CONTACT_GAP + 0.6
+    return {"centres": centres, "drain": drain, "half": half, "drain_trunk": drain_trunk,
+            "source_trunk": source_trunk, "bar": (left, right)}
+
+
 class Mos:
     """An hv NMOS with its fingers joined: a gate bar on the source side,
     contacted at both ends, a source bus beyond it and a drain bus on the far
     side. flip puts the source side on top. Sources are the even strips, or
-    the odd ones with odd_source."""
+    the odd ones with odd_source. With trunk, the strips are tapped into a
+    drain trunk of that width on drain_side (-1 left, 1 right) and a source
+    trunk on the other side."""
 
-    def __init__(self, drawing, params, x, base, flip=False, heavy=False, odd_source=False):
+    def __init__(self, drawing, params, x, base, flip=False, odd_source=False, trunk=None, drain_side=1):
         self.drawing, self.base, self.sign = drawing, base, -1 if flip else 1
         self.finger = params["w"] / params["ng"]
         cell, trans = drawing.place("nmosHV", {"w": um(params["w"]), "l": um(params["l"]),
@@ -204,34 +246,81 @@ class Mos:
         gates = drawing.shapes_of(cell, "GatPoly", trans)
         if len(strips) != params["ng"] + 1 or len(gates) != params["ng"]:
             raise RuntimeError("unexpected nmosHV fingers")
+        if trunk is not None:
+            self.tapped(params, x, strips, gates, trunk, drain_side)
+            return
         left, right = strips[0].left - 0.2, strips[-1].right + 0.2
         self.source_bus = self.hbox("Metal2", left, -1.5 - BUS, right, -1.5)
         self.drain_bus = self.hbox("Metal2", left, self.finger + 0.4, right, self.finger + 0.4 + BUS)
-        if heavy:
-            self.hbox("Metal3", left, self.finger + 0.4, right, self.finger + 0.4 + BUS)
         for index, strip in enumerate(strips):
             centre = strip.center().x
             if (index % 2 == 1) == odd_source:
                 self.hbox("Metal1", centre - 0.25, -1.5 - BUS, centre + 0.25, self.finger)
-                if heavy:
-                    self.hbox("Metal2", centre - 0.25, -1.5 - BUS, centre + 0.25, self.finger)
-                    self.hcuts("Via1", centre - 0.25, 0, centre + 0.25, self.finger)
-                else:
-                    self.hcuts("Via1", centre - 0.25, -1.5 - BUS, centre + 0.25, -1.5)
+                self.hcuts("Via1", centre - 0.25, -1.5 - BUS, centre + 0.25, -1.5)
             else:
                 top = self.finger + 0.4 + BUS
                 self.hbox("Metal1", centre - 0.19, 0, centre + 0.19, top)
                 self.hbox("Metal2", centre - 0.19, 0, centre + 0.19, top)
                 self.hcuts("Via1", centre - 0.19, 0, centre + 0.19, top)
-                if heavy:
-                    self.hbox("Metal3", centre - 0.19, 0, centre + 0.19, top)
-                    self.hcuts("Via2", centre - 0.19, 0, centre + 0.19, top)
-        # gate bar under the fingers' ends, contacted at both ends
-        self.bar_left = gates[0].left - GATE_EXTENSION - 0.6
-        self.bar_right = gates[-1].right + GATE_EXTENSION + 0.6
-        self.hbox("GatPoly", self.bar_left, -0.68, self.bar_right, -0.18)
+        self.gate_bar(gates[0].left - GATE_EXTENSION - 0.6, gates[-1].right + GATE_EXTENSION + 0.6)
+
+    def tapped(self, params, x, strips, gates, trunk, drain_side):
+        plan = tapped_plan(params, trunk, drain_side)
+        centres = [strip.center().x for strip in strips]
+        if any(abs(c - x - p) > 1e-3 for c, p in zip(centres, plan["centres"])):
+            raise RuntimeError("nmosHV strips off their planned places")
+        finger, top = self.finger, self.finger + 0.4 + BUS
+        for centre, half in zip(centres, plan["half"]):
+            self.hbox("Metal1", centre - half, 0, centre + half, finger)
+        sources = [c for c, is_drain in zip(centres, plan["drain"]) if not is_drain]
+        drains = [c for c, is_drain in zip(centres, plan["drain"]) if is_drain]
+        source_trunk = [x + value for value in plan["source_trunk"]]
+        drain_trunk = [x + value for value in plan["drain_trunk"]]
+        self.source_trunk, self.drain_trunk = source_trunk, drain_trunk
+
+        intervals = math.ceil(finger / TAP - 1e-6)
+        pitch = finger / intervals
+
+        def span(centre):
+            low = min(max(centre - BAR / 2, 0.1), finger - 0.1 - BAR)
+            return low, low + BAR
+
+        source_spans = [span(index * pitch) for index in range(intervals + 1)]
+        drain_spans = [span((index + 0.5) * pitch) for index in range(intervals)]
+        # source bars across the source strips into the Metal2 source trunk
+        for low, high in source_spans:
+            self.hbox("Metal2", min(sources[0] - 0.25, source_trunk[0]), low,
+                      max(sources[-1] + 0.25, source_trunk[1]), high)
+            for centre in sources:
+                self.hcuts("Via1", centre - 0.25, low, centre + 0.25, high)
+        # drain bars across the drain strips, up into the Metal3 drain trunk
+        for low, high in drain_spans:
+            self.hbox("Metal2", min(drains[0] - 0.19, drain_trunk[0]), low,
+                      max(drains[-1] + 0.19, drain_trunk[1]), high)
+            for centre in drains:
+                self.hcuts("Via1", centre - 0.19, low, centre + 0.19, high)
+            self.hcuts("Via2", drain_trunk[0], low, drain_trunk[1], high)
+        self.hbox("Metal2", source_trunk[0], -1.5 - BUS, source_trunk[1], source_spans[-1][1])
+        self.hbox("Metal3", drain_trunk[0], drain_spans[0][0], drain_trunk[1], top)
+
+        # buses at the fingers' ends, across the strips and both trunks
+        left = min(strips[0].left - 0.2, source_trunk[0], drain_trunk[0])
+        right = max(strips[-1].right + 0.2, source_trunk[1], drain_trunk[1])
+        self.source_bus = self.hbox("Metal2", left, -1.5 - BUS, right, -1.5)
+        self.drain_bus = self.hbox("Metal2", left, finger + 0.4, right, top)
+        self.hbox("Metal3", left, finger + 0.4, right, top)
+        self.hcuts("Via2", drain_trunk[0], finger + 0.4, drain_trunk[1], top)
+        bar_left, bar_right = (x + value for value in plan["bar"])
+        if bar_left > gates[0].left - GATE_EXTENSION - 0.6 or bar_right < gates[-1].right + GATE_EXTENSION + 0.6:
+            raise RuntimeError("gate bar shorter than its fingers need")
+        self.gate_bar(bar_left, bar_right)
+
+    def gate_bar(self, left, right):
+        """Gate bar under the fingers' ends, contacted at both ends."""
+        self.bar_left, self.bar_right = left, right
+        self.hbox("GatPoly", left, -0.68, right, -0.18)
         self.contacts = []
-        for centre in (self.bar_left + 0.3, self.bar_right - 0.3):
+        for centre in (left + 0.3, right - 0.3):
             self.hbox("Cont", centre - 0.08, -0.51, centre + 0.08, -0.35)
             outline = self.hbox("Metal1", centre - 0.3, -0.68, centre + 0.3, -0.18)
             self.drawing.stack("Metal1", "Metal3", *outline)
@@ -250,8 +339,13 @@ class Mos:
         return ((outline[0] + outline[2]) / 2, (outline[1] + outline[3]) / 2)
 
 
-def bar_width(params):
-    return (params["ng"] - 1) * (params["l"] + 0.38) + params["l"] + 2 * (GATE_EXTENSION + 0.6)
+def footprint(params, trunk=None, drain_side=1):
+    """Gate bar width, and the PCell origin's offset from the bar's left end."""
+    if trunk is not None:
+        left, right = tapped_plan(params, trunk, drain_side)["bar"]
+        return right - left, -left
+    width = (params["ng"] - 1) * (params["l"] + 0.38) + params["l"] + 2 * (GATE_EXTENSION + 0.6)
+    return width, GATE_EXTENSION + 0.6 - 0.34
 
 
 # Bit map of the array
@@ -387,7 +481,7 @@ def build(path):
     lane_x = {}
     x = array_right + 2.0
     for name, width in LINES:
-        lane_width = max(LANE, width)
+        lane_width = max(LANE, width, SWITCH_TRUNK[4] if name == "bit4" else 0)
         lane_x[name] = (x, x + lane_width)
         x += lane_width + LANE_SPACE
     for name, width in LINES:
@@ -408,41 +502,50 @@ def build(path):
     track_y = {}
     y = array_top + 2.5
     for name in lower:
-        track_y[name] = (y, y + TRACK)
-        y += TRACK_PITCH
+        width = DAC_TRACK if name == "dac" else TRACK
+        track_y[name] = (y, y + width)
+        y += width + TRACK_PITCH - TRACK
     band = y + 4.0
     band_left = x0 + 1.0
 
     def place_row(specs, left):
         """Bar widths left to right from left; returns the left end of each device's PCell."""
         lefts = []
-        for params, gap in specs:
+        for params, gap, options in specs:
             left += gap
-            lefts.append(left + GATE_EXTENSION + 0.6 - 0.34)
-            left += bar_width(params)
+            width, origin = footprint(params, **options)
+            lefts.append(left + origin)
+            left += width
         return lefts, left
 
-    # Steering cluster, mirrored about the replica's centre line
-    cluster = [(KEEP, 1.0), (STEER, DEVICE_GAP), (COPY, DEVICE_GAP), (REPLICA, DEVICE_GAP),
-               (COPY, DEVICE_GAP), (STEER, DEVICE_GAP), (KEEP, DEVICE_GAP)]
+    # Steering cluster, mirrored about the replica's centre line, the steering
+    # drain trunks outside towards the keep-alive sinks
+    outer_left = {"trunk": STEER_TRUNK, "drain_side": -1}
+    outer_right = {"trunk": STEER_TRUNK, "drain_side": 1}
+    cluster = [(KEEP, 1.0, {}), (STEER, DEVICE_GAP, outer_left), (COPY, DEVICE_GAP, {}),
+               (REPLICA, DEVICE_GAP, {}), (COPY, DEVICE_GAP, {}), (STEER, DEVICE_GAP, outer_right),
+               (KEEP, DEVICE_GAP, {})]
     lefts, cluster_right = place_row(cluster, band_left)
     keepp = Mos(drawing, KEEP, lefts[0], band, odd_source=True)
-    steerp = Mos(drawing, STEER, lefts[1], band, heavy=True)
+    steerp = Mos(drawing, STEER, lefts[1], band, **outer_left)
     masterp = Mos(drawing, COPY, lefts[2], band, odd_source=True)
     replica = Mos(drawing, REPLICA, lefts[3], band)
     mastern = Mos(drawing, COPY, lefts[4], band)
-    steern = Mos(drawing, STEER, lefts[5], band, heavy=True)
+    steern = Mos(drawing, STEER, lefts[5], band, **outer_right)
     keepn = Mos(drawing, KEEP, lefts[6], band)
     if abs((steerp.bar_left + steern.bar_right) - (replica.bar_left + replica.bar_right)) > 0.01:
         raise RuntimeError("the steering pair is not mirrored about the replica")
 
-    # Switches, upside down: bit sources on top, dac drains below
-    switch_top = band + UNIT["w"]
-    switch_specs = [(SWITCH[bit], 3.0 if bit == 5 else DEVICE_GAP) for bit in (5, 4, 3, 2, 1, 0)]
+    # Switches, upside down with their drain ends on the band's lower edge:
+    # bit sources on top, dac drains below
+    switch_options = {bit: {"trunk": SWITCH_TRUNK[bit], "drain_side": 1} if bit in SWITCH_TRUNK else {}
+                      for bit in (5, 4, 3, 2, 1, 0)}
+    switch_specs = [(SWITCH[bit], 3.0 if bit == 5 else DEVICE_GAP, switch_options[bit]) for bit in (5, 4, 3, 2, 1, 0)]
     switch_lefts, band_right = place_row(switch_specs, cluster_right)
     switches = {}
     for bit, left in zip((5, 4, 3, 2, 1, 0), switch_lefts):
-        switches[bit] = Mos(drawing, SWITCH[bit], left, switch_top, flip=True, heavy=bit >= 4)
+        top = band + SWITCH[bit]["w"] / SWITCH[bit]["ng"]
+        switches[bit] = Mos(drawing, SWITCH[bit], left, top, flip=True, **switch_options[bit])
     if band_right > lane_x["masterdrain"][0] - 1.0:
         raise RuntimeError("the band runs into the right lanes")
 
@@ -453,8 +556,7 @@ def build(path):
     edges = [devices[0].bar_left - DEVICE_GAP] + [d.bar_right for d in devices]
     for index, edge in enumerate(edges):
         following = devices[index].bar_left if index < len(devices) else edge + 2 * DEVICE_GAP
-        height = max(min(d.finger, UNIT["w"]) if d.sign < 0 else d.finger
-                     for d in devices[max(0, index - 1):index + 1])
+        height = max(d.finger for d in devices[max(0, index - 1):index + 1])
         tie(drawing, (edge + following) / 2 - 0.15, band + 0.6, band + max(height, UNIT["w"]) - 0.6)
     steer_top = band + STEER["w"] / STEER["ng"]
     box("ThickGateOx", edges[0] - 0.5, band - 1.1, edges[-1] + 2 * DEVICE_GAP + 0.5, steer_top + 0.55)
@@ -462,18 +564,18 @@ def build(path):
     # Lower strip: Metal4 tracks, Metal3 drops from buses and gate contacts
     reach = {name: [] for name in lower}
 
-    def drop(name, x, y_from):
+    def drop(name, x, y_from, width=LANE):
         y1, y2 = track_y[name]
-        riser(drawing, x, y1, y_from)
-        drawing.cuts("Via3", x - LANE / 2, y1, x + LANE / 2, y2)
-        reach[name].append(x)
+        riser(drawing, x, y1, y_from, width)
+        drawing.cuts("Via3", x - width / 2, y1, x + width / 2, y2)
+        reach[name] += [x - (width - LANE) / 2, x + (width - LANE) / 2]
 
-    def bus_drop(name, device, bus, x=None):
+    def bus_drop(name, device, bus, x=None, width=LANE):
         x = device.centre(bus)[0] if x is None else x
         y1, y2 = sorted((bus[1], bus[3]))
-        box("Metal3", x - LANE / 2, y1, x + LANE / 2, y2)
-        drawing.cuts("Via2", x - LANE / 2, y1, x + LANE / 2, y2)
-        drop(name, x, y2)
+        box("Metal3", x - width / 2, y1, x + width / 2, y2)
+        drawing.cuts("Via2", x - width / 2, y1, x + width / 2, y2)
+        drop(name, x, y2, width)
 
     def gate_drop(name, device, side):
         outline = device.contacts[side]
@@ -481,7 +583,7 @@ def build(path):
 
     bus_drop("keepsourcep", keepp, keepp.source_bus)
     gate_drop("nbias", keepp, 0)
-    bus_drop("dac", steerp, steerp.source_bus)
+    bus_drop("dac", steerp, steerp.source_bus, sum(steerp.source_trunk) / 2, STEER_TRUNK)
     gate_drop("select", steerp, 0)
     bus_drop("masterdrain", masterp, masterp.source_bus)
     gate_drop("select", masterp, 0)
@@ -489,19 +591,21 @@ def build(path):
     gate_drop("reference", replica, 0)
     bus_drop("masterdrain", mastern, mastern.source_bus)
     gate_drop("reference", mastern, 1)
-    bus_drop("dac", steern, steern.source_bus)
+    bus_drop("dac", steern, steern.source_bus, sum(steern.source_trunk) / 2, STEER_TRUNK)
     gate_drop("reference", steern, 1)
     bus_drop("keepsourcen", keepn, keepn.source_bus)
     gate_drop("nbias", keepn, 1)
     for bit in (5, 4, 3, 2, 1, 0):
         device = switches[bit]
         bus = device.drain_bus
-        x = device.centre(bus)[0]
         y1, y2 = sorted((bus[1], bus[3]))
+        if bit in SWITCH_TRUNK:
+            # the drain trunk and bus carry Metal3 already
+            drop("dac", sum(device.drain_trunk) / 2, y1 + 0.5, SWITCH_TRUNK[bit])
+            continue
+        x = device.centre(bus)[0]
         box("Metal3", x - LANE / 2, y1, x + LANE / 2, y2)
-        if bit < 4:
-            # the bit 5 and 4 drain buses carry Metal3 already
-            drawing.cuts("Via2", x - LANE / 2, y1, x + LANE / 2, y2)
+        drawing.cuts("Via2", x - LANE / 2, y1, x + LANE / 2, y2)
         drop("dac", x, y1 + 0.5)
 
     # replica drain to its own gate, on Metal2 at the bar's right end
@@ -544,13 +648,15 @@ def build(path):
     for bit in (5, 4, 3, 2, 1, 0):
         device, name = switches[bit], f"bit{bit}"
         bus = device.source_bus
-        x = device.centre(bus)[0]
+        x, width = device.centre(bus)[0], SWITCH_RISER.get(bit, LANE)
+        if bit in SWITCH_TRUNK:
+            x, width = sum(device.source_trunk) / 2, SWITCH_TRUNK[bit]
         y1, y2 = track_y[name]
         low, high = sorted((bus[1], bus[3]))
-        box("Metal3", x - LANE / 2, low, x + LANE / 2, y2)
-        drawing.cuts("Via2", x - LANE / 2, low, x + LANE / 2, high)
-        drawing.cuts("Via3", x - LANE / 2, y1, x + LANE / 2, y2)
-        reach[name].append(x)
+        box("Metal3", x - width / 2, low, x + width / 2, y2)
+        drawing.cuts("Via2", x - width / 2, low, x + width / 2, high)
+        drawing.cuts("Via3", x - width / 2, y1, x + width / 2, y2)
+        reach[name] += [x - (width - LANE) / 2, x + (width - LANE) / 2]
         left, right = lane_x[name]
         box("Metal3", left, line_y[name][0], right, y2)
         drawing.cuts("Via3", left, y1, right, y2)
@@ -667,8 +773,8 @@ def build(path):
     label("Metal2.label", "gnd", x0 + 20.0, sum(GND) / 2)
 
     # port labels in the band
-    label("Metal2.label", "casp", *steerp.centre(steerp.drain_bus))
-    label("Metal2.label", "casn", *steern.centre(steern.drain_bus))
+    label("Metal2.label", "casp", sum(steerp.drain_trunk) / 2, steerp.centre(steerp.drain_bus)[1])
+    label("Metal2.label", "casn", sum(steern.drain_trunk) / 2, steern.centre(steern.drain_bus)[1])
     label("Metal2.label", "dac", *steerp.centre(steerp.source_bus))
     label("Metal2.label", "vcc", *masterp.centre(masterp.drain_bus))
     label("Metal1.label", "nbias", *keepp.centre(keepp.contacts[0]))

@@ -137,7 +137,7 @@ def eye_deck(header, netlist, stimulus_path):
         "set wr_vecnames",
         "set wr_singlescale",
         *rails(vload),
-        f"tran 2p {end:.4g} 0 5p",
+        f"tran 2p {end:.4g} 0 10p",
         "let vdiff = v(outp) - v(outn)",
         "wrdata eye.txt vdiff",
         "rusage time",
