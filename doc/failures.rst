@@ -486,6 +486,19 @@ from 19.0 to 18.4 GHz and ``pairtail`` gained 8 fF (``signoff run`` of its
 configuration). The decoupling bank keeps its 100 fingers, since its series
 resistance is 52 ohm over their count and the ripple row is already open.
 
+The trim DAC's steering pair went from ten fingers of 60 um to six of 100 um,
+and the bit 5 and bit 4 switches from four and two fingers to two and one
+(92 devices instead of 103). In the kit's model the wider fingers need a little
+more gate voltage, so at slow the pair's sources sit 4.9 mV lower at 5.4 mA,
+the units lose a little headroom, and ``trim_fullscale`` at slow went from 0.911
+to 0.906 (``signoff run`` of its configuration). Its saturated drain
+capacitance rose from 0.51 to 0.74 pF, which the cascode emitters take at their
+low impedance. Redrawing the pair showed that its source risers and the
+``dac`` track were 0.6 um lines with one Via3 for up to 7.0 mA at fast; they now
+take the width of a 3.6 um trunk with the vias that current needs. The bit 3
+and bit 2 risers and lines had one via for 0.9 and 0.45 mA at fast, and are now
+1.45 and 1.0 um wide with three and two vias a cut.
+
 The PRBS benches now let the time step grow to 10 ps instead of 2 ps (5 ps
 for ``eye32``), and ``startup`` to 10 ns instead of 2 ns; the truncation-error
 control still takes short steps at every edge. A hand run of the whole
