@@ -293,7 +293,7 @@ reads both from the drawn GDS.
 Settled levels
 --------------
 
-The sign-off's ``eye25`` record ends 14.7 ns after power-up's held states, when
+The sign-off's ``eye25`` record ends 14.1 ns after the start of its held states, when
 the switch temperatures and the level servo are still settling. ``make -j2
 settled`` (the settled record run, extracted core) runs eight PRBS7 periods,
 44.6 ns, at tt and fast in both polarities, and reads each period's swing and

@@ -307,10 +307,10 @@ Lane budget and every leaf drawn
 The driver behind the package was measured again (a clean-clone CI run, the
 eye records re-measured apart from the project's code, and runs on the
 extracted core that stay out of the project), and the plan for a lane within a
-fifth of the chip's MIM was read by a reviewer who had no part in it. These are
-the faults that held. L1 to L4 come from the measurement and C1, C2 and C4 from
-the review. Figures come from the sign-off run of the README, in which every
-leaf block is extracted.
+fifth of the chip's MIM was reviewed. These are the faults that held. L1 to L4
+come from the measurement and C1, C2 and C4 from the plan's review. Figures
+come from the sign-off run of the README, in which every leaf block is
+extracted.
 
 .. list-table::
    :header-rows: 1

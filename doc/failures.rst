@@ -524,3 +524,19 @@ first period alone put ``bias_shift_mv`` at 21.3 mV at cold, over the 20 mV of
 ``bias_under_data``, and the ripple 25% higher, because the first period still
 carries the step out of the low hold. The record keeps both periods.
 
+We also tried the simulator's own settings on the first 5 ns of ``eye25`` at
+tt and on whole ``eye25`` runs at fast (hand runs on the extraction of the
+second clean-clone run), and kept none of them. A truncation-error tolerance
+of 14 instead of ngspice's 7 saved 14% of the iterations but moved the fast
+swing by 1.7% and the eye ratio by 0.015. The trapezoidal method saved 20% and
+moved the swing by 0.4% and the eye ratio by 0.004; we stay with gear, which
+keeps the kit's MOS models from stopping on time-step errors, since a change of
+method would need every bench rerun at every corner and sample first. A
+``reltol`` of 3e-4 saved 24%, but it loosens the convergence of every node to
+about 0.8 mV at the load rails, where the trim bench reads steps of about 4 mV.
+Replacing every drawn resistor by a plain one saved nothing, and an ``itl4``
+of 30 or a ``vntol`` of 10 uV changed no iteration count. Twelve runs at once
+on this machine's eight cores take about 1.5 times as long each as eight do,
+and over a whole sign-off run each ``eye25`` took about 2.3 times as long as
+alone, with 5 to 11% of the time stolen by the host.
+
