@@ -17,7 +17,7 @@ def bench_times(folder):
     for point in sorted(Path(folder).glob("spec/*/*")):
         if not point.is_dir():
             continue
-        seconds = [float(value) for log in point.glob("*.log") for value in LINE.findall(log.read_text(errors="replace"))]
+        seconds = [float(value) for log in point.rglob("*.log") for value in LINE.findall(log.read_text(errors="replace"))]
         if not seconds:
             raise ValueError(f"{point}: no analysis time in its logs")
         runs, total = found.get(point.parent.name, (0, 0.0))

@@ -236,13 +236,16 @@ LVS and extraction and one bench on the block alone, loaded by its next stage.
 
 The matching that each new block needs is drawn in. The trim DAC's 63 units
 and its master stand in one array of two rows of 32 with a dummy at each row's
-end and rows of dummy resistors along both edges, each bit on pairs of places
+end and rows of dummy resistor poly along both edges (the rppd's poly, implant
+and salicide block without its resistor marker, so they are not devices), each
+bit on pairs of places
 that are point-symmetric about the array's centre, so a linear gradient
 cancels for every bit. Each unit keeps its own rppd under it and stays its own
 instance, so every unit draws its own mismatch. The steering pair is mirrored
 about the replica's centre line. The bias amplifier's input pair and its mirror
-are each a row of A B B A with a dummy at each end, and the top level places
-the one cell three times. The bias cell's ten divider units stand in one row
+are each a row of A B B A with a dummy gate stripe at each end, drawn without
+Activ so that it is not a device, and the top level places the one cell three
+times. The bias cell's ten divider units stand in one row
 between two dummies, the three units above the tap at places 2, 6 and 9 of ten,
 so a linear gradient moves the tap by 0.07 of its change over one place. The
 master sits beside the top end of its rsil. The cascode bias is one cell placed
@@ -250,7 +253,13 @@ once for each rail.
 
 Static devices (sinks, trim units, switches) are drawn with few, wide
 fingers, because the extraction makes every finger its own device and every
-device costs time in every transient of the driver. The decoupling banks are
+device costs about 10 to 14 us of every Newton iteration of the driver. The
+predriver's follower sinks keep 30 um fingers, since the kit's model adds gate
+resistance with finger width and a sink gate behind a few hundred ohm costs the
+predriver bandwidth (``doc/failures.rst``). The extracted core holds 324 hv MOS
+devices: 100 in the decoupling bank, 92 in the trim DAC, 44 in the predriver,
+36 in the two cascode bias cells, 36 in the three bias amplifiers, 8 in the
+bias cell and 8 in the input buffer. The decoupling banks are
 the exception: their series resistance is the kit's 35 ohm a device over the
 device count, so each of their 100 fingers must stay a device of its own, and
 the extracted ``decoupling`` netlist holds exactly 100 hv NMOS devices

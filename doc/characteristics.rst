@@ -29,47 +29,47 @@
      - tt
      - extracted core
    * - Differential swing at 25 Gb/s PRBS7
-     - 1.644
-     - 1.853
-     - 2.056
+     - 1.645
+     - 1.846
+     - 2.037
      - Vppd
      - at least 1.5
      - slow
      - extracted core
    * - Vertical eye opening over swing at 25 Gb/s PRBS7
-     - 0.8946
-     - 0.9401
-     - 0.9643
+     - 0.8998
+     - 0.9416
+     - 0.9628
      - 
      - at least 0.7
      - fast
      - extracted core
    * - Largest collector-emitter voltage of a cascode npn13G2
      - 1.432
-     - 1.49
-     - 1.536
+     - 1.489
+     - 1.535
      - V
      - at most 2
      - fast
      - extracted core
    * - Largest collector-emitter voltage of any other npn13G2
-     - 1.337
-     - 1.421
-     - 1.421
+     - 1.33
+     - 1.416
+     - 1.416
      - V
      - at most 1.6
-     - fast
+     - tt
      - extracted core
    * - Small-signal bandwidth, input to modulator
-     - 18.72
+     - 18.61
      - -
-     - 18.93
+     - 18.77
      - GHz
      - at least 18
      - slow
      - extracted core
    * - Differential input return loss to 12.5 GHz with the pad model
-     - 18.7
+     - 18.69
      - 21.06
      - 24.06
      - dB
@@ -77,89 +77,105 @@
      - cold
      - extracted core
    * - Bias error over +-0.3 to +-0.5 V after one trim at typical
-     - 0.7952
-     - 1.454
-     - 23.52
+     - 0.7059
+     - 1.542
+     - 23.03
      - mV
      - at most 50
-     - slow sample 1
+     - slow sample 2
      - extracted core
    * - Swing lost to the 1 to 3 mA photocurrent
-     - 5.134
-     - 6.092
-     - 7.518
+     - 5.783
+     - 6.135
+     - 7.409
      - %
      - at most 15
      - slow
      - extracted core
    * - Power from all supplies at 25 Gb/s PRBS7
-     - 224.8
-     - 224.8
-     - 224.8
+     - 223.4
+     - 223.4
+     - 223.4
      - mW
      - at most 250
      - tt
      - extracted core
    * - Worst phase margin of the bias feedback loops
-     - 54.23
-     - 57.78
-     - 87.94
+     - 54.12
+     - 57.73
+     - 87.89
      - deg
      - at least 45
      - fast
      - extracted core
    * - Power-up to every bias current within 2% of final
-     - 1.217
+     - 1.219
      - 1.355
-     - 3.416
+     - 3.329
      - us
      - at most 5
      - cold
      - extracted core
    * - Model eye height against the transistors, 25 Gb/s PRBS7
-     - 3.215
-     - 3.818
-     - 5.88
+     - 3.236
+     - 4.002
+     - 5.93
      - %
      - at most 10
      - fast
      - model against extracted core
    * - Vertical eye opening over swing at 32 Gb/s PRBS7 (stretch)
-     - 0.8371
-     - 0.9586
-     - 0.9586
+     - 0.8364
+     - 0.946
+     - 0.9611
      - 
      - at least 0.5
      - fast
      - extracted core
    * - Energy per bit at 25 Gb/s (stretch)
-     - 8.993
-     - 8.993
-     - 8.993
+     - 8.938
+     - 8.938
+     - 8.938
      - pJ/bit
      - at most 4
      - tt
      - extracted core
+   * - Smallest step of the trim DAC over its mean step, every code, both polarities
+     - 0.9171
+     - 0.9171
+     - 0.9546
+     - 
+     - at least 0.5
+     - tt sample 4
+     - extracted core
+   * - Largest step of the trim DAC over its mean step, every code, both polarities
+     - 1.029
+     - 1.072
+     - 1.072
+     - 
+     - at most 1.5
+     - tt sample 4
+     - extracted core
    * - Largest cascode collector-emitter voltage during power-up, three supply orders
      - 1.342
      - 1.757
-     - 1.829
+     - 1.828
      - V
      - at most 2
      - fast
      - extracted core
    * - Largest collector-emitter voltage of any other npn13G2 during power-up, three supply orders
-     - 1.3
-     - 1.414
-     - 1.453
+     - 1.299
+     - 1.412
+     - 1.451
      - V
      - at most 1.6
      - fast
      - extracted core
    * - Largest gain from the source to the modulator over its 100 MHz value
-     - 1.691
-     - 2.042
-     - 2.915
+     - 1.666
+     - 1.994
+     - 2.836
      - dB
      - at most 3.5
      - fast
@@ -181,25 +197,25 @@
      - tt
      - extracted core
    * - Peak-to-peak ripple of vlp - vln at the pins over the last PRBS7 period, behind the package
-     - 52.48
-     - 72.97
-     - 93.5
+     - 52.53
+     - 73.12
+     - 93.69
      - mV
      - at most 50
      - fast
      - extracted core
    * - Vertical eye opening over swing at 25 Gb/s PRBS7 behind the package, the margin that a four-level eye needs
-     - 0.8946
-     - 0.9401
-     - 0.9643
+     - 0.8998
+     - 0.9416
+     - 0.9628
      - 
      - at least 0.85
      - fast
      - extracted core
    * - Midpoint under 25 Gb/s PRBS7 less the midpoint of the held levels, both polarities
-     - 6.806
-     - 14.49
-     - 17.68
+     - 6.866
+     - 14.57
+     - 17.78
      - mV
      - at most 20
      - fast
@@ -213,7 +229,7 @@
      - cold
      - extracted core
    * - Largest collector-emitter voltage of any other npn13G2, trim codes 0 and 63, both polarities, input held
-     - 1.279
+     - 1.267
      - 1.345
      - 1.398
      - V
@@ -221,7 +237,7 @@
      - slow
      - extracted core
    * - Output tail current over 0.7 vref across the tail rsil, input held
-     - 0.9998
+     - 0.9999
      - 0.9999
      - 0.9999
      - 
@@ -244,26 +260,10 @@
      - at most 300
      - slow
      - extracted core
-   * - Smallest step of the trim DAC over its mean step, every code, both polarities
-     - 0.9259
-     - 0.9259
-     - 0.9585
-     - 
-     - at least 0.5
-     - tt sample 4
-     - extracted core
-   * - Largest step of the trim DAC over its mean step, every code, both polarities
-     - 1.024
-     - 1.052
-     - 1.052
-     - 
-     - at most 1.5
-     - tt sample 1
-     - extracted core
    * - Differential swing of the model's 25 Gb/s PRBS7 eye, parameters from the block runs at the corner
-     - 1.732
-     - 1.904
-     - 2.049
+     - 1.746
+     - 1.908
+     - 2.047
      - Vppd
      - at least 1.5
      - slow

@@ -215,10 +215,10 @@ decouple them a little less than simulated.
      - fast
      - cold
    * - Ripple of ``vlp - vln`` at the pins under 25 Gb/s PRBS7 (mV peak to peak)
-     - 73.0
+     - 73.1
      - 53.7
-     - 93.5
-     - 71.2
+     - 93.7
+     - 71.4
    * - Highest voltage on either rail pin (V)
      - 3.226
      - 3.119
@@ -241,7 +241,9 @@ moves the modulator bias at a few hundred MHz by as much, while the eye rows,
 the Vce rows and the mean bias still hold. It misses the 50 mV that we aimed
 at. A transmitter chip that needs 50 mV must add capacitance across ``vlp`` and
 ``vln`` at the pins. ``make -j4 package`` (the package record run, extracted
-core) reran ``eye25`` at fast with an ideal capacitor across the two rail pins:
+core, before the predriver, bias amplifier and trim DAC were redrawn with fewer
+fingers, which moved the fast ripple of the sign-off run by 0.2 mV) reran
+``eye25`` at fast with an ideal capacitor across the two rail pins:
 
 .. include:: package.rst
 
@@ -288,14 +290,15 @@ reads both from the drawn GDS.
    * - Decoupling cell
      - 445,262 um2, Activ 235,155 um2 (52.8%)
    * - Leaf area of one lane, every instance
-     - 625,318 um2
+     - 634,711 um2
 
 Settled levels
 --------------
 
 The sign-off's ``eye25`` record ends 14.1 ns after the start of its held states, when
 the switch temperatures and the level servo are still settling. ``make -j2
-settled`` (the settled record run, extracted core) runs eight PRBS7 periods,
+settled`` (the settled record run, extracted core, before the predriver, bias
+amplifier and trim DAC were redrawn with fewer fingers) runs eight PRBS7 periods,
 44.6 ns, at tt and fast in both polarities, and reads each period's swing and
 eye ratio on its own.
 
@@ -328,8 +331,8 @@ The energy row is a stretch row and is missed. The load-rail blocks and the bias
 alone take about 100 mW, which is what 4 pJ/bit allows at 25 Gb/s, so the
 topology cannot reach it. The ``rail_ripple`` row is missed too, for the reason
 given under "Supply network and modulator interconnect", and stands open in
-``signoff/pending``. The slow bandwidth is 18.72 GHz with pol = vcc and
-18.93 GHz with pol = 0.
+``signoff/pending``. The slow bandwidth is 18.61 GHz with pol = vcc and
+18.77 GHz with pol = 0.
 
 Model figures
 -------------
@@ -391,16 +394,16 @@ Typical curves
      - .. image:: layout_outstage.png
      - .. image:: layout_casbias.png
    * - Input buffer, 10,477 um2
-     - Predriver, 34,881 um2
+     - Predriver, 34,720 um2
      - Output stage, 7,724 um2
      - Cascode bias, 20,080 um2, placed twice
    * - .. image:: layout_trimdac.png
      - .. image:: layout_bias.png
      - .. image:: layout_biasamp.png
      -
-   * - Trim DAC, 50,305 um2
+   * - Trim DAC, 57,678 um2
      - Bias, 10,283 um2
-     - Bias amplifier, 8,742 um2, placed three times
+     - Bias amplifier, 9,469 um2, placed three times
      -
 
 .. image:: layout_decoupling.png
@@ -436,4 +439,4 @@ scales with vref. Table "Reference voltage" of the model record gives the swing
 at 0.45, 0.50 and 0.55 V.
 
 **Start-up.** Any supply order is safe (see the ratings). Every bias current
-settles within 3.42 us of power-up (cold, sign-off run).
+settles within 3.33 us of power-up (cold, sign-off run).

@@ -341,7 +341,7 @@ extracted.
      - None within the lane's limits; see C2. The row stays open with three
        attempts, and the datasheet states the package capacitance that holds
        50 mV.
-     - ``rail_ripple``, 93.5 mV at worst (fast);
+     - ``rail_ripple``, 93.7 mV at worst (fast);
        ``make -j4 package``.
    * - L3
      - In a 44 ns record at fast the swing still rose 2 to 3% after the 14.7 ns

@@ -540,3 +540,11 @@ on this machine's eight cores take about 1.5 times as long each as eight do,
 and over a whole sign-off run each ``eye25`` took about 2.3 times as long as
 alone, with 5 to 11% of the time stolen by the host.
 
+With the trim DAC redrawn, 10 ps steps and the shorter ``eye25`` record, the
+clean-clone run of the README took 38 minutes: 1,113 s for the rows and
+1,140 s for the faults, whose ``eye25`` reruns again set the end. The rows take
+about the same as in the 35-minute run, so this machine's speed varies between
+runs by about as much as the last changes saved. CI over 30 minutes stays
+open. What is left to try is the decoupling bank, whose 100 devices are about a
+quarter of every iteration, and which the ripple row needs at its size.
+

@@ -289,6 +289,18 @@ def source_strap(drawing, source, left, right):
     drawing.cuts("Via1", low, Y_TOP + 0.3, high, Y_STRAP, 0.19, 0.29, 0.06)
 
 
+def sink_column(drawing, params, x, current, gate_top, resistor):
+    """A sink, then its tie and its rsil to the right; returns the sink and the rsil's x."""
+    device = sink(drawing, params, x, current, True, gate_top)
+    oxide(drawing, device)
+    tie_x = tie_place(device)
+    tie(drawing, tie_x, device["base"])
+    resistor_x = tie_x + 1.0 + 0.8
+    sink_resistor(drawing, resistor, resistor_x)
+    source_strap(drawing, device["source"], resistor_x, resistor_x + resistor["w"])
+    return device, resistor_x
+
+
 def sink_resistor(drawing, params, x):
     """An rsil at x from Y_RES, its lower contact on the gnd rail."""
     bottom, top = resistor(drawing, params, x, Y_RES)
@@ -335,13 +347,7 @@ def half(layout):
 
     # follower sink, its drain trunk under the follower
     sink_x = tail["drain"][1] + DRAIN_SPACE - plan(SINK, SINK["w"] * DENSITY, True)["drain_outer"]
-    follower_sink = sink(drawing, SINK, sink_x, SINK["w"] * DENSITY, True, "Metal3")
-    oxide(drawing, follower_sink)
-    sink_tie = tie_place(follower_sink)
-    tie(drawing, sink_tie, follower_sink["base"])
-    sink_res_x = sink_tie + 1.0 + 0.8
-    sink_resistor(drawing, SINK_RES, sink_res_x)
-    source_strap(drawing, follower_sink["source"], sink_res_x, sink_res_x + SINK_RES["w"])
+    follower_sink, sink_res_x = sink_column(drawing, SINK, sink_x, SINK["w"] * DENSITY, "Metal3", SINK_RES)
     sink_right = sink_res_x + SINK_RES["w"]
 
     # follower over the sink; its emitter plate drops straight onto the drain bus
@@ -410,13 +416,7 @@ def half(layout):
 
     # level-shift sink under the MIM, its drain bus up to the bottom plate
     level_x = sink_right + 0.7 - plan(LEVEL, LEVEL_CURRENT / MARGIN, True)["drain_outer"]
-    level = sink(drawing, LEVEL, level_x, LEVEL_CURRENT / MARGIN, True, "Metal4")
-    oxide(drawing, level)
-    level_tie = tie_place(level)
-    tie(drawing, level_tie, level["base"])
-    level_res_x = level_tie + 1.0 + 0.8
-    sink_resistor(drawing, LEVEL_RES, level_res_x)
-    source_strap(drawing, level["source"], level_res_x, level_res_x + LEVEL_RES["w"])
+    level, level_res_x = sink_column(drawing, LEVEL, level_x, LEVEL_CURRENT / MARGIN, "Metal4", LEVEL_RES)
     # bottom plate drop beside the trunk's top, whose Via2 it would crowd
     level_bus = drawing.box("Metal2", level["drain"][1], Y_BUS, level["drain"][0] + 4.0, Y_BUS + BUS)
     level_centre = (level_bus[0] + level_bus[2]) / 2

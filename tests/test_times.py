@@ -15,6 +15,14 @@ def test_times_add_up_per_bench(tmp_path):
     assert found["ac"] == (1, pytest.approx(3.0))
 
 
+def test_every_figure_and_nested_log_counts(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    (folder / "blocks").mkdir(parents=True)
+    (folder / "eye.log").write_text("Total analysis time (seconds) = 0\nTotal analysis time (seconds) = 40\nTotal analysis time (seconds) = 20\n")
+    (folder / "blocks" / "blocks.log").write_text("Total analysis time (seconds) = 7.5\n")
+    assert times.bench_times(tmp_path)["model"] == (1, pytest.approx(67.5))
+
+
 def test_a_run_without_its_time_fails(tmp_path):
     folder = tmp_path / "spec" / "eye25" / "tt"
     folder.mkdir(parents=True)

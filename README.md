@@ -55,40 +55,40 @@ maximum of each.
 |---|---|---|---|---|
 | `function_tt`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | tt | extracted core |
 | `function`, bit errors, 25 Gb/s PRBS7 | 0 | 0 | all four | extracted core |
-| `swing`, differential swing | at least 1.5 Vppd | 1.644 Vppd | slow | extracted core |
-| `eye`, eye opening over swing | at least 0.70 | 0.895 | fast | extracted core |
-| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.536 V | fast | extracted core |
-| `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.421 V | fast | extracted core |
-| `bandwidth`, input to modulator | at least 18 GHz | 18.72 GHz | slow | extracted core |
+| `swing`, differential swing | at least 1.5 Vppd | 1.645 Vppd | slow | extracted core |
+| `eye`, eye opening over swing | at least 0.70 | 0.900 | fast | extracted core |
+| `vce_cascode`, cascode Vce under data | at most 2.0 V | 1.535 V | fast | extracted core |
+| `vce_other`, any other npn13G2 under data | at most 1.6 V | 1.416 V | tt | extracted core |
+| `bandwidth`, input to modulator | at least 18 GHz | 18.61 GHz | slow | extracted core |
 | `return_loss`, differential, to 12.5 GHz | at least 10 dB | 18.70 dB | cold | extracted core |
-| `bias`, error after one trim at typical | at most 50 mV | 23.5 mV | slow, sample 1 | extracted core |
-| `swing_loss`, to the photocurrent | at most 15% | 7.5% | slow | extracted core |
-| `power`, all supplies | at most 250 mW | 224.8 mW | tt | extracted core |
-| `stability`, bias loops | at least 45 deg | 54.2 deg | fast | extracted core |
-| `startup`, settling of every bias current | at most 5 us | 3.42 us | cold | extracted core |
+| `bias`, error after one trim at typical | at most 50 mV | 23.0 mV | slow, sample 2 | extracted core |
+| `swing_loss`, to the photocurrent | at most 15% | 7.4% | slow | extracted core |
+| `power`, all supplies | at most 250 mW | 223.5 mW | tt | extracted core |
+| `stability`, bias loops | at least 45 deg | 54.1 deg | fast | extracted core |
+| `startup`, settling of every bias current | at most 5 us | 3.33 us | cold | extracted core |
 | `model_agreement`, model eye height against the transistors | at most 10% | 5.9% | fast | model against extracted core |
-| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.837 | fast | extracted core |
-| `energy` (stretch) | at most 4 pJ/bit | 8.99 pJ/bit | tt | extracted core, missed |
+| `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.836 | fast | extracted core |
+| `energy` (stretch) | at most 4 pJ/bit | 8.94 pJ/bit | tt | extracted core, missed |
 
 The project adds rows of its own, from the design review:
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| `rail_ripple`, peak to peak of `vlp - vln` at the pins under PRBS7 | at most 50 mV | 93.5 mV | fast | extracted core, missed |
-| `eye_margin`, the eye ratio again, for a four-level eye | at least 0.85 | 0.895 | fast | extracted core |
+| `rail_ripple`, peak to peak of `vlp - vln` at the pins under PRBS7 | at most 50 mV | 93.7 mV | fast | extracted core, missed |
+| `eye_margin`, the eye ratio again, for a four-level eye | at least 0.85 | 0.900 | fast | extracted core |
 | `gate_oxide`, highest voltage on a decoupling gate under data | at most 3.3 V | 3.233 V | fast | extracted core |
 | `gate_oxide_startup`, the same during power-up, three supply orders | at most 3.3 V | 3.200 V | tt | extracted core |
-| `peaking`, small-signal gain over its 100 MHz value | at most 3.5 dB | 2.92 dB | fast | extracted core |
-| `bias_under_data`, midpoint under data less the held midpoint | at most 20 mV | 17.7 mV | fast | extracted core |
+| `peaking`, small-signal gain over its 100 MHz value | at most 3.5 dB | 2.84 dB | fast | extracted core |
+| `bias_under_data`, midpoint under data less the held midpoint | at most 20 mV | 17.8 mV | fast | extracted core |
 | `ends_vce_cascode`, codes 0 and 63, rails at 3.2 V, input held | at most 2.0 V | 1.557 V | cold | extracted core |
 | `ends_vce_other`, the same states | at most 1.6 V | 1.398 V | slow | extracted core |
-| `startup_vce_cascode`, three supply orders | at most 2.0 V | 1.829 V | fast | extracted core |
-| `startup_vce_other`, three supply orders | at most 1.6 V | 1.453 V | fast | extracted core |
-| `trim_step_min`, smallest DAC step over the mean step | at least 0.5 | 0.926 | tt, sample 4 | extracted core |
-| `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.052 | tt, sample 1 | extracted core |
+| `startup_vce_cascode`, three supply orders | at most 2.0 V | 1.828 V | fast | extracted core |
+| `startup_vce_other`, three supply orders | at most 1.6 V | 1.451 V | fast | extracted core |
+| `trim_step_min`, smallest DAC step over the mean step | at least 0.5 | 0.917 | tt, sample 4 | extracted core |
+| `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.072 | tt, sample 4 | extracted core |
 | `tail_current`, over 0.7 vref across the tail rsil | 0.98 to 1.02 | 1.000 | all four | extracted core |
 | `casbias_resistance`, each side | at most 300 ohm | 291.2 ohm | slow | extracted core |
-| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.732 Vppd | slow | model |
+| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.747 Vppd | slow | model |
 
 The energy row is out of reach for this topology, whose load-rail blocks and
 bias need about twice the 100 mW that 4 pJ/bit allows at 25 Gb/s, and it stays
@@ -100,17 +100,24 @@ whole chip, so the rails decouple to gnd through hv NMOS gate oxide, and the
 kit's model puts 35 ohm on the gate of every finger, so the banks' series
 resistance sets most of the ripple. `signoff/pending` keeps three attempts, the
 datasheet states the ripple at each corner, and the package record run
-(`make -j4 package`, extracted core) found that about 134 pF across the rail
-pins holds 50 mV at fast. The eye, Vce and bias rows all hold with it.
+(`make -j4 package`, extracted core, before the predriver, bias amplifier and
+trim DAC were redrawn with fewer fingers) found that about 134 pF across the
+rail pins holds 50 mV at fast. The eye, Vce and bias rows all hold with it.
 
-That run of `.ci/run` took 56 minutes on 8 cores, against the 30 minutes
-that CI aims at; two record runs (`make -j2 settled`) shared the machine with it
-for its first 52 minutes, on two of the eight cores. Its benches and layout
-steps used 236 CPU minutes (`make times`), most of them in `photo` (68),
-`eye25` (50), `bias` (25), `eye32` (22), `model` (22) and `startup` (17), and
-the planted faults took 1,349 s of the run. Every leaf drawn made each
-iteration of the driver about twice as costly as with the leaves schematic
-(`doc/failures.rst`), and bringing CI back under 30 minutes is still open.
+That run of `.ci/run` took 38 minutes on 8 cores, against the 30 minutes that
+CI aims at, so that aim is still open. `rouvane`'s rows took 1,113 s and its
+planted faults 1,140 s, and the eight block configurations ran beside it in the
+first three minutes. Its benches and layout steps used 195 CPU minutes
+(`make times`), most of them in `eye25` (57), `photo` (37), `model` (26),
+`bias` (17), `eye32` (15) and `trim` (13). The faults rerun `eye25` at four
+corners only after every row has run, so one `eye25` run, about 7 minutes alone
+and 15 to 17 among the others, sets each half of the run. Fewer fingers in the
+static parts of the predriver, trim DAC and bias amplifier, and longer time
+steps where the truncation error allows them, took a Newton iteration of the
+driver from 6.8 to about 4.3 ms in hand runs, and took the clean-clone run
+from 56 minutes to between 35 and 38 in the runs since; the decoupling bank's 100 devices are now the largest share
+of each iteration (`doc/failures.rst`, "Sign-off over 30 minutes with every
+leaf drawn").
 
 Each drawn block also passes its own `signoff run` (SIGNOFF PASS): zero DRC
 errors, an LVS match, and one row on its extracted layout at tt, slow and fast.
@@ -119,16 +126,16 @@ The output stage's configuration also catches its planted missing via in LVS.
 | Block | Area | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | `outstage` | 7,724 um2 | bandwidth, switch bases to modulator (GHz) | at least 21.8 | 30.93 | 22.91 | 32.69 |
-| `predriver` | 34,881 um2 | bandwidth, into the switch bases (GHz) | at least 17.8 | 24.36 | 19.01 | 29.73 |
+| `predriver` | 34,720 um2 | bandwidth, into the switch bases (GHz) | at least 17.8 | 23.25 | 18.39 | 28.09 |
 | `inbuf` | 10,477 um2 | return loss without the input coil (dB) | at least 10 | 11.08 | 10.84 | 11.26 |
 | `decoupling` | 445,262 um2 | capacitance between the load rails (pF) | at least 125 | 250.6 | 241.8 | 259.5 |
 | `casbias` | 20,080 um2 | DC output resistance (ohm) | at most 300 | 216.4 | 290.5 | 170.9 |
-| `trimdac` | 50,305 um2 | full-scale current over 63 masters, worse polarity | 0.90 to 1.10 | 0.967 | 0.911 | 0.985 |
+| `trimdac` | 57,678 um2 | full-scale current over 63 masters, worse polarity | 0.90 to 1.10 | 0.964 | 0.906 | 0.984 |
 | `bias` | 10,283 um2 | master current over vref across its rsil | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |
-| `biasamp` | 8,742 um2 | open-loop DC gain into the reference loop (dB) | at least 70 | 92.4 | 90.2 | 92.9 |
+| `biasamp` | 9,469 um2 | open-loop DC gain into the reference loop (dB) | at least 70 | 92.5 | 90.2 | 93.0 |
 
 One lane, with `casbias` placed twice and `biasamp` three times, holds
-625,318 um2 of leaf area, 71% of it the decoupling cell, and 27,840 um2 of MIM.
+634,711 um2 of leaf area, 70% of it the decoupling cell, and 27,840 um2 of MIM.
 The kit recommends at most 174,800 um2 of MIM on a whole chip, so its MIM fits
 6.3 lanes, and the decoupling cell holds 52.8% Activ over its own area,
 under the chip's 55%. `tests/test_lane.py` reads both from the GDS.
