@@ -340,13 +340,11 @@ configuration includes the sign-off configuration, so it judges the same rows,
 and adds the corners below. Slow process at 85 C is the locked slow corner and
 slow process at 0 C the locked cold one.
 
-The set now holds two more corners, fast devices at 85 C and slow devices at
-0 C, both at the high vcc of 2.625 V (``fast_hot_high`` and
-``slow_cold_high``), where a run outside the project had found ``vce_other`` at
-1.5005 V, and each new block's own bench. The results below still come from the
-run made before the package, the decoupling cell and the damped output network
-went in. ``make -j8 crossings`` has not been run on the present core, so they do
-not cover it, and the two new corners have not been run.
+The set holds two corners that a run outside the project had found worth a
+look, fast devices at 85 C and slow devices at 0 C, both at the high vcc of
+2.625 V (``fast_hot_high`` and ``slow_cold_high``), and each drawn block's own
+bench. The results below come from ``make -j8 crossings`` on the present core,
+behind the package (the crossings record run, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -409,17 +407,18 @@ not cover it, and the two new corners have not been run.
      - 2.6 and 2.9 V
 
 Each block's short bench ran at every one of these corners and at cold:
-``outstage_ac``, ``predriver_ac`` and ``inbuf_s11`` for the drawn blocks,
-``ac`` and ``stb`` for ``casbias``, ``bias`` and ``biasamp``, ``trim`` and
-``ends`` for ``trimdac``, ``s11`` for the input, and ``eye25`` for the whole
-driver. ``startup`` ran at the four process crossings; it sets its own rails, so
-the two rail crossings do not apply to it. The ``bias`` and ``photo`` benches
-were not run at the crossings.
+``outstage_ac``, ``predriver_ac``, ``inbuf_s11``, ``casbias_dc``,
+``trimdac_fullscale``, ``bias_master``, ``biasamp_gain`` and
+``decoupling_ac`` for the drawn blocks, ``ac``, ``s11``, ``stb``, ``trim`` and
+``ends`` for the driver's static rows, and ``eye25`` for the whole driver.
+``startup`` ran at the six process crossings; it sets its own rails, so the two
+rail crossings do not apply to it. The ``bias``, ``photo``, ``power`` and
+``model`` benches were not run at the crossings, and ``trim`` ran its nominal
+devices only.
 
-Nothing failed. Every row of the sign-off configuration held at every
-crossing, 117 row checks in all, and the three block benches stayed above the
-limits of their own configurations. The table gives the closest figure of each
-group over the six corners.
+Every row of the sign-off configuration held at every crossing but the ripple,
+which was 70.2 to 72.6 mV there, under the 93.7 mV of the locked fast corner.
+The table gives the closest figure of each group over the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -429,52 +428,93 @@ group over the six corners.
      - Corner
      - Limit
    * - eye ratio, 25 Gb/s
-     - 0.872
+     - 0.941
      - ``rails_high``
-     - at least 0.70
+     - at least 0.70 (0.85 for ``eye_margin``)
    * - swing
-     - 1.743 Vppd
+     - 1.762 Vppd
      - ``slow_devices_fast_passives``
      - at least 1.5 Vppd
-   * - bandwidth
-     - 23.0 GHz
+   * - Vce under data, cascode and other
+     - 1.517 and 1.480 V
+     - ``cold`` and ``fast_hot_high``
+     - at most 2.0 and 1.6 V
+   * - bias under data
+     - 17.8 mV
      - ``slow_devices_fast_passives``
+     - at most 20 mV
+   * - bandwidth
+     - 23.7 GHz
+     - ``cold``
      - at least 18 GHz
    * - return loss
-     - 18.6 dB
+     - 18.5 dB
      - ``fast_devices_slow_passives``
      - at least 10 dB
+   * - phase margin
+     - 53.6 deg
+     - ``fast_hot_low``
+     - at least 45 deg
    * - start-up, cascode Vce
-     - 1.897 V
+     - 1.867 V
      - ``fast_devices_slow_passives``
      - at most 2.0 V
    * - start-up, other Vce
-     - 1.470 V
+     - 1.489 V
      - ``slow_devices_fast_passives``
      - at most 1.6 V
-   * - bias under data
-     - 16.0 mV
-     - ``slow_devices_fast_passives``
-     - at most 20 mV
+   * - start-up time
+     - 3.33 us
+     - ``cold``
+     - at most 5 us
+   * - gate oxide, under data and at power-up
+     - 3.226 and 3.200 V
+     - ``rails_high`` and ``slow_cold_high``
+     - at most 3.3 V
    * - trim steps
-     - 0.828 to 1.170
+     - 0.750 to 1.194
      - ``slow_devices_fast_passives``
      - 0.5 to 1.5
    * - ``predriver_ac`` bandwidth
-     - 22.0 GHz
+     - 21.2 GHz
      - ``slow_devices_fast_passives``
      - at least 17.8 GHz
+   * - ``outstage_ac`` bandwidth
+     - 30.3 GHz
+     - ``slow_devices_fast_passives``
+     - at least 21.8 GHz
    * - ``inbuf_s11`` return loss
-     - 11.0 dB
+     - 10.9 dB
      - ``slow_devices_fast_passives``
      - at least 10 dB
+   * - ``biasamp_gain``
+     - 86.9 dB
+     - ``slow_devices_fast_passives``
+     - at least 70 dB
+   * - ``casbias_dc`` resistance
+     - 225.9 ohm
+     - ``fast_devices_slow_passives``
+     - at most 300 ohm
+   * - ``decoupling_ac`` capacitance
+     - 240.2 pF
+     - ``slow_devices_fast_passives``
+     - at least 125 pF
+   * - ``trimdac_fullscale``
+     - 0.873
+     - ``slow_devices_fast_passives``
+     - 0.90 to 1.10
 
-The start-up cascode figure is the narrowest. With fast devices and slow
-passives the cascode reaches 1.897 V with the load rails first, 0.1 V under its
-limit, against 1.858 V at the locked fast corner. We did not trace which of the
-slow passives adds the 39 mV. We keep the
-locked corners as they are and add no row for the crossings, since none
-failed.
+One block figure misses its own configuration's limit. With slow devices and
+fast passives at 85 C, the trim DAC's full-scale current is 0.873 of 63
+masters, under the 0.90 of ``trim_fullscale``: the rppd degeneration is low
+there, so the master runs at 110 uA, and the slow devices leave the units
+less headroom on the DAC node at full scale. The trim steps there still lie
+between 0.75 and 1.19 of the mean step. The ``bias`` row, which the full-scale
+error feeds through the trim search at typical, was not run at the crossings,
+so this crossing's bias error is not known. More drain headroom for the units,
+as the note "Trim DAC full scale short at slow" in ``failures.rst`` says, would
+take it out. We keep the locked corners as they are and add no row for the
+crossings.
 
 Definitions
 -----------

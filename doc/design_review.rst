@@ -360,8 +360,11 @@ extracted.
      - Both are now corners of ``signoff/crossings/rouvane.toml``
        (``fast_hot_high`` and ``slow_cold_high``), and the set runs the new
        blocks' own benches too.
-     - ``make -j8 crossings``, which has not been run on the present core; the
-       table in ``doc/benches.rst`` predates the package.
+     - ``make -j8 crossings`` on the present core behind the package
+       (``doc/benches.rst``, "Crossed corners"): every row but the ripple
+       holds at every crossing, ``vce_other`` reaches 1.480 V at
+       ``fast_hot_high``, and the trim DAC's full scale is 0.873 at
+       ``slow_devices_fast_passives``, under its own block row's 0.90.
    * - C1
      - Gate oxide is Activ, and the kit's density rules allow at most 55%
        Activ over a chip (AFil.g1) and 65% in any 800 um window (AFil.g3).
