@@ -417,7 +417,7 @@ rail crossings do not apply to it. The ``bias``, ``photo``, ``power`` and
 devices only.
 
 Every row of the sign-off configuration held at every crossing but the ripple,
-which was 70.2 to 72.6 mV there, under the 93.7 mV of the locked fast corner.
+which was 70.2 to 73.3 mV there, under the 93.7 mV of the locked fast corner.
 The table gives the closest figure of each group over the crossings.
 
 .. list-table::
