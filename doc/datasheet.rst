@@ -69,7 +69,9 @@ Pins
    * - ``vref``
      - input
      - 0.500 V
-     - reference; the swing is proportional to it
+     - reference; the swing is proportional to it. ``vref`` feeds two resistor
+       dividers, so it draws current, and the swing follows the voltage at the
+       pin. Drive it from a low-impedance source, as the sign-off does.
    * - ``t5`` to ``t0``
      - static input
      - 0 or vcc
@@ -86,11 +88,12 @@ Absolute maximum ratings
 The npn13G2 devices set the limits. A cascode, whose base sits on a decoupled,
 low-impedance bias, may see at most 2.0 V from collector to emitter, and any
 other npn13G2 at most 1.6 V. The block keeps inside both as long as the pins
-stay in the ranges below, because each cascode base is held 0.75 V under its
+stay in the ranges below and vcc and vref are within their operating ranges
+whenever a load rail is up. There each cascode base is held 0.75 V under its
 own rail by ``casbias`` (with a speed-up capacitor, so that the level follows a
-rail ramp), and both cascodes always carry at least the 0.4 mA keep-alive
-current, so an off cascode keeps its base-emitter voltage and the switch under it
-stays clamped.
+rail ramp), and both cascodes carry at least the 0.4 mA keep-alive current, so
+an off cascode keeps its base-emitter voltage and the switch under it stays
+clamped.
 
 .. list-table::
    :header-rows: 1
@@ -108,8 +111,12 @@ stays clamped.
      - cascode 1.536 V, other 1.421 V under data (rows ``vce_*``)
      - sign-off run, extracted core
    * - Power-up order
-     - any: all supplies together, load rails 5 us first, or vcc and vref
-       5 us first, each ramped in 1 us
+     - all supplies together, load rails 5 us first, or vcc and vref 5 us
+       first, each ramped in 1 us. Not safe: a load rail up while vcc is below
+       its range. Switching vcc off with the rails held, a slower vcc ramp after
+       the rails and a brown-out of vcc each put more than 1.6 V on a switch,
+       and fail. Bring vcc and vref up before the load rails or with them, and
+       take the load rails down first.
      - cascode 1.829 V, other 1.453 V (rows ``startup_vce_*``)
      - sign-off run, extracted core
    * - Gate oxide of the decoupling banks (``vlp``, ``vln``, ``vcc``, cascode
@@ -123,8 +130,8 @@ stays clamped.
      - all rows at 0 C and 85 C
      - sign-off run, extracted core
 
-These ratings are the ranges that the sign-off simulations covered. Nothing
-beyond them was simulated, and no device was stressed in silicon.
+The safe ranges in these ratings are those that the sign-off simulations
+covered, and no device was stressed in silicon.
 
 Operating conditions
 --------------------
@@ -436,7 +443,10 @@ and under data the midpoint moves by at most a further 17.7 mV.
 
 **Reference.** The tail current is 0.7 vref over an rsil resistor, so the swing
 scales with vref. Table "Reference voltage" of the model record gives the swing
-at 0.45, 0.50 and 0.55 V.
+at 0.45, 0.50 and 0.55 V. ``vref`` feeds two resistor dividers, so it draws
+current, and the swing follows the voltage at the pin. Drive it from a
+low-impedance source, as the sign-off does.
 
-**Start-up.** Any supply order is safe (see the ratings). Every bias current
-settles within 3.33 us of power-up (cold, sign-off run).
+**Start-up.** Bring vcc and vref up before the load rails or with them, and take
+the load rails down first (see the ratings). Every bias current settles within
+3.33 us of power-up (cold, sign-off run).

@@ -307,7 +307,7 @@ Lane budget and every leaf drawn
 The driver behind the package was measured again (a clean-clone CI run, the
 eye records re-measured apart from the project's code, and runs on the
 extracted core that stay out of the project), and the plan for a lane within a
-fifth of the chip's MIM was reviewed. These are the faults that held. L1 to L4
+fifth of the chip's MIM was reviewed. These are the faults that held. L1 to L5
 come from the measurement and C1, C2 and C4 from the plan's review. Figures
 come from the sign-off run of the README, in which every leaf block is
 extracted.
@@ -365,6 +365,12 @@ extracted.
        holds at every crossing, ``vce_other`` reaches 1.480 V at
        ``fast_hot_high``, and the trim DAC's full scale is 0.873 at
        ``slow_devices_fast_passives``, under its own block row's 0.90.
+   * - L5
+     - A switch exceeds 1.6 V with a load rail up and vcc below its range, and
+       vref's load was unstated.
+     - medium
+     - The datasheet gives the supply order and a low-impedance vref.
+     - No bench; the ratings list them as failing.
    * - C1
      - Gate oxide is Activ, and the kit's density rules allow at most 55%
        Activ over a chip (AFil.g1) and 65% in any 800 um window (AFil.g3).

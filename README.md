@@ -197,7 +197,7 @@ serve the design work and are not part of the tests.
 | `outp`, `outn` | output | 1.5 to 3.2 V | modulator terminals |
 | `vlp`, `vln` | supply | 2.6 to 3.2 V | load rails of `outp` and `outn`, each carrying its side's switched current |
 | `vcc`, `gnd` | supply | 2.5 V within 5% | buffer, predriver, bias |
-| `vref` | input | 0.500 V | bench reference; the swing is proportional to it |
+| `vref` | input | 0.500 V | bench reference; the swing is proportional to it. `vref` feeds two resistor dividers, so it draws current, and the swing follows the voltage at the pin. Drive it from a low-impedance source, as the sign-off does. |
 | `t5` to `t0` | static input | 0 or vcc | trim code, about 98 uA a step |
 | `pol` | static input | 0 or vcc | 0 puts the trim on `outn` (cathode at `outp`), vcc on `outp` |
 
