@@ -206,7 +206,7 @@ gate oxide of their own.
 The kit's hv MOS model puts 35 ohm on the gate of every device, so each bank
 has about 1.1 ohm in series, and that resistance, not the capacitance, sets most
 of the ripple. The bank is as large as the lane's budgets allow: its Activ is
-52.8% of the cell's area, under the kit's 55% chip maximum, and the whole
+51.6% of the cell's area, under the kit's 55% chip maximum, and the whole
 lane holds 27,840 um2 of MIM, under a fifth of the 174,800 um2 that the kit
 recommends for a chip. The gate-oxide model is quasi-static and leaves out the
 resistance of the inverted channel itself, which we estimate at about 27 ohm
@@ -295,9 +295,9 @@ reads both from the drawn GDS.
    * - Lanes that fit MIM.gR's 174,800 um2
      - 6.3
    * - Decoupling cell
-     - 445,262 um2, Activ 235,155 um2 (52.8%)
+     - 476,772 um2, Activ 245,850 um2 (51.6%)
    * - Leaf area of one lane, every instance
-     - 634,711 um2
+     - 671,922 um2
 
 Settled levels
 --------------
@@ -403,19 +403,19 @@ Typical curves
    * - Input buffer, 10,477 um2
      - Predriver, 34,720 um2
      - Output stage, 7,724 um2
-     - Cascode bias, 20,080 um2, placed twice
+     - Cascode bias, 22,318 um2, placed twice
    * - .. image:: layout_trimdac.png
      - .. image:: layout_bias.png
      - .. image:: layout_biasamp.png
      -
    * - Trim DAC, 57,678 um2
-     - Bias, 10,283 um2
+     - Bias, 11,508 um2
      - Bias amplifier, 9,469 um2, placed three times
      -
 
 .. image:: layout_decoupling.png
 
-Supply decoupling, 445,262 um2.
+Supply decoupling, 476,772 um2.
 
 How to use it
 -------------

@@ -379,7 +379,7 @@ extracted.
      - high
      - The decoupling cell holds at most 55% Activ over its own area, so four
        lanes side by side keep both rules. The layout script stops on more.
-     - ``tests/test_lane.py``: 52.8% Activ in the decoupling cell.
+     - ``tests/test_lane.py``: 51.6% Activ in the decoupling cell.
    * - C2
      - At the size that fits, the ripple row stays missed. About 600 pF across
        the rails would hold 50 mV behind the package, which as gate oxide is

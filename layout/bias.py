@@ -11,7 +11,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # Device sizes, one line a device, from ip/bias.sp (um)
 MASTER = {"w": 40.0, "l": 0.5, "ng": 4}           # xmaster
 MASTER_RES = {"w": 2.0, "l": 143.0}               # xrmaster, rsil
-BANK = {"w": 160.0, "l": 10.0, "ng": 4}           # xdecouple1 to 4
+BANK = {"w": 40.0, "l": 10.0, "ng": 1}            # xdecouple1 to 4, a PCell each
+BANK_FINGERS = 4
+TIE = {"w": 1.0, "space": 0.6}                    # tie column between bank fingers
 UNIT = {"w": 1.0, "l": 10.0}                      # xrdiv1 to 10, rppd
 SERVOREF_CAP = {"w": 40.0, "l": 40.0}             # xcservoref, cmim
 
@@ -29,7 +31,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal2.label": (10, 25),
+    "ThickGateOx": (44, 0), "Metal2.label": (10, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 # cut layer between METALS[i] and METALS[i + 1]: size, array space, enclosure
@@ -182,9 +184,23 @@ for centre in (bar_left + 0.3, bar_right - 0.3):
     stack("Metal1", "Metal3", *pads[-1])
 box("Metal3", NBIAS_X[0], pads[0][1], pads[-1][2], pads[0][3])
 
-# nbias bank at the foot of the column: gates joined over the fingers, sources and drains down to gnd
-bank_strips, bank_gates = mos(BANK, COLUMN_X, BANK_Y)
-bank_finger = BANK["w"] / BANK["ng"]
+# nbias bank at the foot of the column: gates joined over the fingers, sources and drains down to gnd.
+# A 40 um finger is longer than LU.b's 20 um reach from its ends, so the
+# fingers stand apart with a substrate tie column between each two.
+bank_strips, bank_gates = [], []
+finger_x = COLUMN_X
+for finger_index in range(BANK_FINGERS):
+    if finger_index:
+        tie_x = finger_x + TIE["space"]
+        place(device("ptap1", {"w": f"{TIE['w']}u", "l": f"{BANK['w']}u"}), tie_x, BANK_Y)
+        box("Metal1", tie_x + 0.25, GND_Y[1] - 0.5, tie_x + TIE["w"] - 0.25, BANK_Y + BANK["w"] - 0.15)
+        finger_x = tie_x + TIE["w"] + TIE["space"]
+    strips, gates = mos(BANK, finger_x, BANK_Y)
+    bank_strips += strips
+    bank_gates += gates
+    finger_x = strips[-1].right + 0.07
+bank_finger = BANK["w"]
+box("ThickGateOx", COLUMN_X - 0.27, BANK_Y - 0.52, finger_x + 0.27, BANK_Y + bank_finger + 0.52)
 bank_bar = box("GatPoly", bank_gates[0].left, BANK_Y + bank_finger + 0.18,
                bank_gates[-1].right, BANK_Y + bank_finger + 1.2)
 for gate in bank_gates:

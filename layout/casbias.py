@@ -12,7 +12,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 LOAD = {"w": 5.0, "l": 157.0}                     # xload, rsil
 SINK = {"w": 136.0, "l": 0.5, "ng": 4}            # xsink
 SENSE = {"w": 6.8, "l": 143.0}                    # xsense, rsil
-BANK = {"w": 160.0, "l": 10.0, "ng": 4}           # xdecouple1 to 4, and 5 to 8
+BANK = {"w": 40.0, "l": 10.0, "ng": 1}            # xdecouple1 to 4, and 5 to 8, a PCell each
+BANK_FINGERS = 4                                  # a row
+TIE = {"w": 1.0, "space": 0.6}                    # tie column between bank fingers
 TOP = {"w": 0.5, "l": 205.0}                      # xtop, rppd
 BOTTOM = {"w": 0.5, "l": 325.0}                   # xbottom, rppd
 HOLD = {"w": 10.0, "l": 10.0}                     # xhold, cmim
@@ -42,7 +44,7 @@ GRID = 0.005
 # Floor plan (um). Three narrow columns on the left hold the rppd divider
 # and the two rsil, full height; the devices stand in one column on the right.
 #   y   0 to   3    gnd bar
-#   y   5 to  91    gate-oxide bank, two PCells about a shared gate bar
+#   y   5 to  91    gate-oxide bank, two rows of fingers about a shared gate bar
 #   y  93 to 136    clamp follower, clamp gate pull-down, xslow and xhold
 #   y 145 to 203    sink and clamp over the sense rsil's top end
 #   y 288 to 328    xspeedup under the rail bar
@@ -201,11 +203,31 @@ sense_low, sense_high = resistor("rsil", SENSE, RSIL_X, RES_Y)
 load_y = RAIL_Y[0] - 1.5 - LOAD["l"]
 load_low, load_high = resistor("rsil", LOAD, RSIL_X, load_y)
 
-# Gate-oxide bank: the upper PCell mirrors the lower about one shared gate bar
-BANK_FINGER = BANK["w"] / BANK["ng"]
+
+def bank_row(y, mirror):
+    """Four bank fingers in a row from DEVICE_X, with their Activ from y up.
+    A 40 um finger is longer than LU.b's 20 um reach from its ends, so the
+    fingers stand apart with a substrate tie column between each two.
+    Returns the strips, the gates and the tie columns' x."""
+    strips, gates, ties = [], [], []
+    x = DEVICE_X
+    for finger in range(BANK_FINGERS):
+        if finger:
+            ties.append(x + TIE["space"])
+            place(device("ptap1", {"w": f"{TIE['w']}u", "l": f"{BANK['w']}u"}), ties[-1], y)
+            x = ties[-1] + TIE["w"] + TIE["space"]
+        finger_strips, finger_gates = mos("nmosHV", BANK, x, y + BANK["w"] if mirror else y, mirror)
+        strips += finger_strips
+        gates += finger_gates
+        x = finger_strips[-1].right + 0.07
+    return strips, gates, ties
+
+
+# Gate-oxide bank: the upper row mirrors the lower about one shared gate bar
+BANK_FINGER = BANK["w"]
 upper_y = BANK_Y + BANK_FINGER + 2.5
-lower_strips, lower_gates = mos("nmosHV", BANK, DEVICE_X, BANK_Y)
-upper_strips, upper_gates = mos("nmosHV", BANK, DEVICE_X, upper_y + BANK_FINGER, mirror=True)
+lower_strips, lower_gates, lower_ties = bank_row(BANK_Y, False)
+upper_strips, upper_gates, upper_ties = bank_row(upper_y, True)
 bank_right = lower_strips[-1].right + 0.07
 bar = box("GatPoly", lower_gates[0].left, lower_gates[0].top, lower_gates[-1].right, upper_gates[0].bottom)
 bar_centre = (bar[1] + bar[3]) / 2
@@ -221,6 +243,10 @@ for strip in lower_strips:
     box("Metal1", strip.center().x - 0.25, GND_Y[1] - 0.5, strip.center().x + 0.25, strip.top)
 for strip in upper_strips:
     box("Metal1", strip.center().x - 0.25, strip.bottom, strip.center().x + 0.25, upper_gnd[0] + 0.5)
+for tie_x in lower_ties:
+    box("Metal1", tie_x + 0.25, GND_Y[1] - 0.5, tie_x + TIE["w"] - 0.25, BANK_Y + BANK_FINGER - 0.15)
+for tie_x in upper_ties:
+    box("Metal1", tie_x + 0.25, upper_y + 0.15, tie_x + TIE["w"] - 0.25, upper_gnd[0] + 0.5)
 box("Metal1", DEVICE_X, upper_gnd[0], gnd_right, upper_gnd[1])
 box("Metal2", gnd_right - 1.5, GND_Y[0], gnd_right, upper_gnd[1])
 

@@ -13,7 +13,9 @@ FINGER_WIDTH, FINGER_LENGTH = 150.0, 15.0
 RAIL_FINGERS = 48                   # xrailp, xrailn
 SUPPLY_FINGERS = 4                  # xsupply
 MIM = {"w": "74u", "l": "74u"}      # xacross, vlp over vln
-FINGERS_A_DEVICE = 12               # one nmosHV PCell holds twelve fingers of a rail bank
+FINGERS_A_DEVICE = 12               # fingers of a rail bank in one column
+FINGERS_A_CELL = 2                  # fingers of one nmosHV PCell
+TIE = {"w": 1.0, "space": 0.6}      # tie column between PCells, and its space to their Activ
 COLUMNS = RAIL_FINGERS // FINGERS_A_DEVICE
 
 # Floor plan, in um. Two rows of four devices, vln below and vlp above, each
@@ -22,7 +24,9 @@ COLUMNS = RAIL_FINGERS // FINGERS_A_DEVICE
 # row, whose bands stay on Metal3 so that vlp passes over them on
 # TopMetal1 to the MIM's top plate. gnd runs up the gaps between
 # devices on Metal2 spines, over a substrate tie each, and across every
-# device on Metal2 straps that pick up the sources and drains.
+# device on Metal2 straps that pick up the sources and drains. Inside a
+# device, PCells of two fingers stand between tie columns, which the straps
+# also pick up, so that no part of a device is over 20 um from a tie (LU.b).
 PORT_WIDTH = 20.0       # rail port stacks on the left edge
 GAP = 24.0              # device to device, holds a gnd spine and its tie
 SPINE = 8.0             # gnd spine on Metal2
@@ -45,7 +49,8 @@ top = layout.create_cell("decoupling")
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
           "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-          "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "Metal2.label": (10, 25)}
+          "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "ThickGateOx": (44, 0),
+          "Metal2.label": (10, 25)}
 LAYER = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
 BAND_METALS = ["Metal3", "Metal4", "Metal5", "TopMetal1"]
 BAND_CUTS = [("Via3", VIA, VIA_SPACE, 0.06), ("Via4", VIA, VIA_SPACE, 0.06),
@@ -113,16 +118,29 @@ def label(text, x, y):
 
 
 def bank(fingers, x, y):
-    """An nmosHV of gate-oxide fingers at x, y with its gate buses under and
-    over it on Metal2, and Metal2 straps over its sources and drains reaching
-    into the gaps on both sides. Returns the device outline."""
-    cell = device("nmosHV", {"w": f"{fingers * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u", "ng": fingers})
-    place(cell, x, y)
-    gates = [g.moved(db.DVector(x, y)) for g in shapes(cell, "GatPoly")]
-    strips = [s.moved(db.DVector(x, y)) for s in shapes(cell, "Metal1")]
-    if len(gates) != fingers or len(strips) != fingers + 1:
+    """A device of gate-oxide fingers at x, y: PCells of two fingers with tie
+    columns between them, gate buses under and over it on Metal2, and Metal2
+    straps over its sources, drains and ties reaching into the gaps on both
+    sides. Returns the device outline."""
+    cell = device("nmosHV", {"w": f"{FINGERS_A_CELL * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u",
+                             "ng": FINGERS_A_CELL})
+    tie = device("ptap1", {"w": f"{TIE['w']}u", "l": f"{FINGER_WIDTH}u"})
+    gates, strips, ties = [], [], []
+    cells = fingers // FINGERS_A_CELL
+    for index in range(cells + 1):
+        tie_x = x + index * cell_pitch
+        place(tie, tie_x, y)
+        ties.append(shapes(tie, "Metal1")[0].moved(db.DVector(snap(tie_x), snap(y))))
+        if index == cells:
+            break
+        cell_x = tie_x + TIE["w"] + TIE["space"]
+        place(cell, cell_x, y)
+        gates += [g.moved(db.DVector(cell_x, y)) for g in shapes(cell, "GatPoly")]
+        strips += [s.moved(db.DVector(cell_x, y)) for s in shapes(cell, "Metal1")]
+    if len(gates) != fingers or len(strips) != fingers + fingers // FINGERS_A_CELL:
         raise RuntimeError("unexpected nmosHV fingers")
-    outline = cell.dbbox().moved(db.DVector(x, y))
+    outline = bank_outline(fingers).moved(db.DVector(x, y))
+    box("ThickGateOx", outline.left, outline.bottom, outline.right, outline.top)
     left, right = gates[0].left, gates[-1].right
     bottom, height = y, FINGER_WIDTH
 
@@ -150,29 +168,41 @@ def bank(fingers, x, y):
             box("Metal1", centre - 0.145, strap_bottom, centre + 0.145, strap_bottom + STRAP)
             cuts("Via1", centre - 0.145, strap_bottom, centre + 0.145, strap_bottom + STRAP,
                  VIA, VIA_SPACE, 0.05)
+        for metal in ties:
+            cuts("Via1", metal.left, strap_bottom, metal.right, strap_bottom + STRAP, VIA, VIA_SPACE, 0.05)
     return outline, (left, right)
 
 
-# Device outlines, from one placed probe of each size
-rail_probe = device("nmosHV", {"w": f"{FINGERS_A_DEVICE * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u",
-                               "ng": FINGERS_A_DEVICE})
-supply_probe = device("nmosHV", {"w": f"{SUPPLY_FINGERS * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u",
-                                 "ng": SUPPLY_FINGERS})
-rail_width = rail_probe.dbbox().width()
-supply_width = supply_probe.dbbox().width()
+# A PCell of two fingers, and the pitch of PCells with a tie column before each
+cell_probe = device("nmosHV", {"w": f"{FINGERS_A_CELL * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u",
+                               "ng": FINGERS_A_CELL})
+cell_activ = shapes(cell_probe, "Activ")
+cell_pitch = cell_activ[-1].right - cell_activ[0].left + 2 * TIE["space"] + TIE["w"]
+
+
+def bank_outline(fingers):
+    """Outline of a device placed at 0, 0, its thick oxide over the ties at both ends."""
+    oxide = cell_probe.dbbox()
+    right = fingers // FINGERS_A_CELL * cell_pitch + TIE["w"]
+    return db.DBox(oxide.left, oxide.bottom, right - oxide.left, oxide.top)
+
+
+rail_outline = bank_outline(FINGERS_A_DEVICE)
+supply_outline = bank_outline(SUPPLY_FINGERS)
+rail_width = rail_outline.width()
 row_height = 2 * (BAND + BAND_GAP) + FINGER_WIDTH
 
 
 def column_x(column):
-    return PORT_WIDTH + GAP + column * (rail_width + GAP) - rail_probe.dbbox().left
+    return PORT_WIDTH + GAP + column * (rail_width + GAP) - rail_outline.left
 
 
 # Rows: vln on the bottom with the MIM at its end, vlp above it with the vcc device
 rows = {"vln": GROUND, "vlp": GROUND + row_height + ROW_GAP}
-device_left = column_x(0) + rail_probe.dbbox().left
-device_right = column_x(COLUMNS - 1) + rail_probe.dbbox().right
-supply_x = device_right + GAP - supply_probe.dbbox().left
-cell_right = supply_x + supply_probe.dbbox().right + GAP
+device_left = column_x(0) + rail_outline.left
+device_right = column_x(COLUMNS - 1) + rail_outline.right
+supply_x = device_right + GAP - supply_outline.left
+cell_right = supply_x + supply_outline.right + GAP
 cell_top = rows["vlp"] + row_height
 
 for net, row_y in rows.items():
@@ -186,12 +216,10 @@ for net, row_y in rows.items():
 
 # vcc device at the end of the vlp row, its two Metal3 bands joined at the right edge
 supply_y = rows["vlp"] + BAND + BAND_GAP
-bank(SUPPLY_FINGERS, supply_x, supply_y)
-supply_left = supply_x + shapes(supply_probe, "GatPoly")[0].left
-supply_right = supply_x + shapes(supply_probe, "GatPoly")[-1].right
+_, (supply_left, supply_right) = bank(SUPPLY_FINGERS, supply_x, supply_y)
 for band_y in (rows["vlp"], supply_y + FINGER_WIDTH + BAND_GAP):
     box("Metal3", supply_left, band_y, supply_right, band_y + BAND)
-box("Metal3", supply_right - 4.0, rows["vlp"], cell_right, cell_top)
+box("Metal3", supply_right - 2.0, rows["vlp"], cell_right, cell_top)  # under 30 um, Slt.c
 port_bottom = cell_top - BAND
 box("Metal2", cell_right - PORT_WIDTH / 2, port_bottom, cell_right, port_bottom + BAND)
 cuts("Via2", cell_right - PORT_WIDTH / 2, port_bottom, cell_right, port_bottom + BAND, VIA, VIA_SPACE, 0.06)
@@ -222,7 +250,7 @@ for net, row_y in rows.items():
 # gnd spines between the devices, each over its substrate tie, on a bus along the bottom
 tie = device("ptap1", {"w": "3u", "l": f"{FINGER_WIDTH}u"})
 tie_metal = shapes(tie, "Metal1")[0]
-spines = [(column_x(column) + rail_probe.dbbox().left - GAP / 2, cell_top) for column in range(COLUMNS)]
+spines = [(column_x(column) + rail_outline.left - GAP / 2, cell_top) for column in range(COLUMNS)]
 spines.append((device_right + GAP / 2, cell_top))
 for index, (centre, spine_top) in enumerate(spines):
     box("Metal2", centre - SPINE / 2, 0, centre + SPINE / 2, spine_top)

@@ -299,6 +299,15 @@ def build(path):
     vtt_box = vtt_cap.bbox()
     d.box("TopMetal1", vtt_via_x - 1.05, -1.05, vtt_cap_x + 2.0, 1.05)
 
+    # Substrate ties at the sinks' far ends, on the vtt MIM's bottom plate (gnd).
+    # The pair's tie does not reach the fingers' far ends within LU.b's 20 um.
+    sink_tie_x = sink_x + finger_length + 1.0
+    for side in (1, -1):
+        d.device("ptap1", {"w": "1u", "l": f"{sink_top - sink_y:.2f}u"}, sink_tie_x, sink_y, R0, side)
+        stack = d.via("Metal1", "Metal5", sink_tie_x + 0.5, (sink_y + sink_top) / 2, 1, 6, side)
+        if stack.right <= vtt_box.left:
+            raise RuntimeError("sink tie stack misses the vtt MIM's bottom plate")
+
     # vcc strap joining the loads, out past the vtt MIM for its port
     vcc_right = load_vcc.right + 5.3
     vcc_top = out_y - 1.0

@@ -128,16 +128,16 @@ The output stage's configuration also catches its planted missing via in LVS.
 | `outstage` | 7,724 um2 | bandwidth, switch bases to modulator (GHz) | at least 21.8 | 30.93 | 22.91 | 32.69 |
 | `predriver` | 34,720 um2 | bandwidth, into the switch bases (GHz) | at least 17.8 | 23.25 | 18.39 | 28.09 |
 | `inbuf` | 10,477 um2 | return loss without the input coil (dB) | at least 10 | 11.08 | 10.84 | 11.26 |
-| `decoupling` | 445,262 um2 | capacitance between the load rails (pF) | at least 125 | 250.6 | 241.8 | 259.5 |
-| `casbias` | 20,080 um2 | DC output resistance (ohm) | at most 300 | 216.4 | 290.5 | 170.9 |
+| `decoupling` | 476,772 um2 | capacitance between the load rails (pF) | at least 125 | 250.6 | 241.8 | 259.5 |
+| `casbias` | 22,318 um2 | DC output resistance (ohm) | at most 300 | 216.4 | 290.5 | 170.9 |
 | `trimdac` | 57,678 um2 | full-scale current over 63 masters, worse polarity | 0.90 to 1.10 | 0.964 | 0.906 | 0.984 |
-| `bias` | 10,283 um2 | master current over vref across its rsil | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |
+| `bias` | 11,508 um2 | master current over vref across its rsil | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |
 | `biasamp` | 9,469 um2 | open-loop DC gain into the reference loop (dB) | at least 70 | 92.5 | 90.2 | 93.0 |
 
 One lane, with `casbias` placed twice and `biasamp` three times, holds
-634,711 um2 of leaf area, 70% of it the decoupling cell, and 27,840 um2 of MIM.
+671,922 um2 of leaf area, 71% of it the decoupling cell, and 27,840 um2 of MIM.
 The kit recommends at most 174,800 um2 of MIM on a whole chip, so its MIM fits
-6.3 lanes, and the decoupling cell holds 52.8% Activ over its own area,
+6.3 lanes, and the decoupling cell holds 51.6% Activ over its own area,
 under the chip's 55%. `tests/test_lane.py` reads both from the GDS.
 
 ![Eye at 25 Gb/s, tt, drawn core extracted](doc/eye25_tt.png)
