@@ -586,7 +586,7 @@ four ``signoff sim`` commands fell from 913 to 322 s. From the typical starting
 points, 1 to 3 of the 12 operating points at slow and 1 in one sample at fast
 still fell back to gmin stepping. Those runs were made before the package went
 into the fixture. In the sign-off run of the README, behind the package, the
-bench took 5.6 CPU minutes over its 16 runs (``make times``).
+bench took 4.9 CPU minutes over its 16 runs (``make times``).
 
 .. list-table::
    :header-rows: 1

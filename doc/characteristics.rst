@@ -37,8 +37,8 @@
      - slow
      - extracted core
    * - Vertical eye opening over swing at 25 Gb/s PRBS7
-     - 0.8998
-     - 0.9416
+     - 0.8997
+     - 0.9415
      - 0.9628
      - 
      - at least 0.7
@@ -77,8 +77,8 @@
      - cold
      - extracted core
    * - Bias error over +-0.3 to +-0.5 V after one trim at typical
-     - 0.7059
-     - 1.542
+     - 0.7088
+     - 1.549
      - 23.03
      - mV
      - at most 50
@@ -109,23 +109,23 @@
      - fast
      - extracted core
    * - Power-up to every bias current within 2% of final
-     - 1.219
+     - 1.221
      - 1.355
-     - 3.329
+     - 3.322
      - us
      - at most 5
      - cold
      - extracted core
    * - Model eye height against the transistors, 25 Gb/s PRBS7
-     - 3.236
-     - 4.002
-     - 5.93
+     - 3.244
+     - 4
+     - 5.923
      - %
      - at most 10
      - fast
      - model against extracted core
    * - Vertical eye opening over swing at 32 Gb/s PRBS7 (stretch)
-     - 0.8364
+     - 0.8363
      - 0.946
      - 0.9611
      - 
@@ -141,9 +141,9 @@
      - tt
      - extracted core
    * - Smallest step of the trim DAC over its mean step, every code, both polarities
-     - 0.9171
-     - 0.9171
-     - 0.9546
+     - 0.9172
+     - 0.9172
+     - 0.9547
      - 
      - at least 0.5
      - tt sample 4
@@ -173,7 +173,7 @@
      - fast
      - extracted core
    * - Largest gain from the source to the modulator over its 100 MHz value
-     - 1.666
+     - 1.665
      - 1.994
      - 2.836
      - dB
@@ -197,24 +197,24 @@
      - tt
      - extracted core
    * - Peak-to-peak ripple of vlp - vln at the pins over the last PRBS7 period, behind the package
-     - 52.53
-     - 73.12
-     - 93.69
+     - 52.52
+     - 73.1
+     - 93.68
      - mV
      - at most 50
      - fast
      - extracted core
    * - Vertical eye opening over swing at 25 Gb/s PRBS7 behind the package, the margin that a four-level eye needs
-     - 0.8998
-     - 0.9416
+     - 0.8997
+     - 0.9415
      - 0.9628
      - 
      - at least 0.85
      - fast
      - extracted core
    * - Midpoint under 25 Gb/s PRBS7 less the midpoint of the held levels, both polarities
-     - 6.866
-     - 14.57
+     - 6.871
+     - 14.56
      - 17.78
      - mV
      - at most 20

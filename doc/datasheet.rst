@@ -108,7 +108,7 @@ clamped.
      - sign-off run, extracted core
    * - ``vcc``
      - 2.625 V
-     - cascode 1.536 V, other 1.421 V under data (rows ``vce_*``)
+     - cascode 1.535 V, other 1.416 V under data (rows ``vce_*``)
      - sign-off run, extracted core
    * - Power-up order
      - all supplies together, load rails 5 us first, or vcc and vref 5 us
@@ -117,7 +117,7 @@ clamped.
        the rails and a brown-out of vcc each put more than 1.6 V on a switch,
        and fail. Bring vcc and vref up before the load rails or with them, and
        take the load rails down first.
-     - cascode 1.829 V, other 1.453 V (rows ``startup_vce_*``)
+     - cascode 1.828 V, other 1.451 V (rows ``startup_vce_*``)
      - sign-off run, extracted core
    * - Gate oxide of the decoupling banks (``vlp``, ``vln``, ``vcc``, cascode
        bases, nbias to gnd)
@@ -228,12 +228,12 @@ decouple them a little less than simulated.
      - 71.4
    * - Highest voltage on either rail pin (V)
      - 3.226
-     - 3.119
+     - 3.118
      - 3.233
      - 3.124
    * - Highest voltage on any decoupling gate under data (V)
      - 3.226
-     - 3.119
+     - 3.118
      - 3.233
      - 3.124
    * - Highest voltage on any decoupling gate at power-up (V)
@@ -435,11 +435,11 @@ the sign-off run).
 
 **One trim at typical.** Set the rails for the target, then step the code until
 the mean of ``V(cathode) - V(anode)`` is nearest the target. The code is
-monotonic under mismatch (its steps lie between 0.926 and 1.052 of the mean step
+monotonic under mismatch (its steps lie between 0.917 and 1.072 of the mean step
 in the sign-off run), so a single search suffices. Keep that code over supply and
-temperature. In the sign-off run the bias then stayed within 23.5 mV of its
+temperature. In the sign-off run the bias then stayed within 23.0 mV of its
 target at every corner (slow at worst), against the 50 mV of the specification,
-and under data the midpoint moves by at most a further 17.7 mV.
+and under data the midpoint moves by at most a further 17.8 mV.
 
 **Reference.** The tail current is 0.7 vref over an rsil resistor, so the swing
 scales with vref. Table "Reference voltage" of the model record gives the swing
@@ -449,4 +449,4 @@ low-impedance source, as the sign-off does.
 
 **Start-up.** Bring vcc and vref up before the load rails or with them, and take
 the load rails down first (see the ratings). Every bias current settles within
-3.33 us of power-up (cold, sign-off run).
+3.32 us of power-up (cold, sign-off run).

@@ -63,9 +63,9 @@ maximum of each.
 | `return_loss`, differential, to 12.5 GHz | at least 10 dB | 18.70 dB | cold | extracted core |
 | `bias`, error after one trim at typical | at most 50 mV | 23.0 mV | slow, sample 2 | extracted core |
 | `swing_loss`, to the photocurrent | at most 15% | 7.4% | slow | extracted core |
-| `power`, all supplies | at most 250 mW | 223.5 mW | tt | extracted core |
+| `power`, all supplies | at most 250 mW | 223.4 mW | tt | extracted core |
 | `stability`, bias loops | at least 45 deg | 54.1 deg | fast | extracted core |
-| `startup`, settling of every bias current | at most 5 us | 3.33 us | cold | extracted core |
+| `startup`, settling of every bias current | at most 5 us | 3.32 us | cold | extracted core |
 | `model_agreement`, model eye height against the transistors | at most 10% | 5.9% | fast | model against extracted core |
 | `eye32` (stretch), eye at 32 Gb/s | at least 0.50 | 0.836 | fast | extracted core |
 | `energy` (stretch) | at most 4 pJ/bit | 8.94 pJ/bit | tt | extracted core, missed |
@@ -88,7 +88,7 @@ The project adds rows of its own, from the design review:
 | `trim_step_max`, largest DAC step over the mean step | at most 1.5 | 1.072 | tt, sample 4 | extracted core |
 | `tail_current`, over 0.7 vref across the tail rsil | 0.98 to 1.02 | 1.000 | all four | extracted core |
 | `casbias_resistance`, each side | at most 300 ohm | 291.2 ohm | slow | extracted core |
-| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.747 Vppd | slow | model |
+| `model_swing`, the model's own swing at 25 Gb/s PRBS7 | at least 1.5 Vppd | 1.746 Vppd | slow | model |
 
 The energy row is out of reach for this topology, whose load-rail blocks and
 bias need about twice the 100 mW that 4 pJ/bit allows at 25 Gb/s, and it stays
@@ -104,20 +104,18 @@ datasheet states the ripple at each corner, and the package record run
 trim DAC were redrawn with fewer fingers) found that about 134 pF across the
 rail pins holds 50 mV at fast. The eye, Vce and bias rows all hold with it.
 
-That run of `.ci/run` took 38 minutes on 8 cores, against the 30 minutes that
-CI aims at, so that aim is still open. `rouvane`'s rows took 1,113 s and its
-planted faults 1,140 s, and the eight block configurations ran beside it in the
-first three minutes. Its benches and layout steps used 195 CPU minutes
-(`make times`), most of them in `eye25` (57), `photo` (37), `model` (26),
-`bias` (17), `eye32` (15) and `trim` (13). The faults rerun `eye25` at four
-corners only after every row has run, so one `eye25` run, about 7 minutes alone
-and 15 to 17 among the others, sets each half of the run. Fewer fingers in the
-static parts of the predriver, trim DAC and bias amplifier, and longer time
-steps where the truncation error allows them, took a Newton iteration of the
-driver from 6.8 to about 4.3 ms in hand runs, and took the clean-clone run
-from 56 minutes to between 35 and 38 in the runs since; the decoupling bank's 100 devices are now the largest share
-of each iteration (`doc/failures.rst`, "Sign-off over 30 minutes with every
-leaf drawn").
+That run of `.ci/run` took 14 minutes on 8 cores, within the 30 minutes that
+CI allows. `rouvane`'s rows took 431 s and its planted faults 409 s, and the
+eight block configurations ran beside it in the first two minutes. Its benches
+and layout steps used 68 CPU minutes (`make times`), most of them in `eye25`
+(20), `photo` (14), `model` (9), `bias` (5), `eye32` (5) and `trim` (4). The
+faults rerun `eye25` at four corners only after every row has run, so one
+`eye25` run sets the end of each half of the run. Fewer fingers in the static
+parts of the predriver, trim DAC and bias amplifier, and longer time steps where
+the truncation error allows them, took a Newton iteration of the driver from
+6.8 to about 4.3 ms in hand runs, and the decoupling bank's 100 devices are now
+the largest share of each iteration (`doc/failures.rst`, "Sign-off over 30
+minutes with every leaf drawn").
 
 Each drawn block also passes its own `signoff run` (SIGNOFF PASS): zero DRC
 errors, an LVS match, and one row on its extracted layout at tt, slow and fast.
@@ -128,7 +126,7 @@ The output stage's configuration also catches its planted missing via in LVS.
 | `outstage` | 7,724 um2 | bandwidth, switch bases to modulator (GHz) | at least 21.8 | 30.93 | 22.91 | 32.69 |
 | `predriver` | 34,720 um2 | bandwidth, into the switch bases (GHz) | at least 17.8 | 23.25 | 18.39 | 28.09 |
 | `inbuf` | 10,477 um2 | return loss without the input coil (dB) | at least 10 | 11.08 | 10.84 | 11.26 |
-| `decoupling` | 476,772 um2 | capacitance between the load rails (pF) | at least 125 | 250.6 | 241.8 | 259.5 |
+| `decoupling` | 476,772 um2 | capacitance between the load rails (pF) | at least 125 | 250.6 | 241.9 | 259.6 |
 | `casbias` | 22,318 um2 | DC output resistance (ohm) | at most 300 | 216.4 | 290.5 | 170.9 |
 | `trimdac` | 57,678 um2 | full-scale current over 63 masters, worse polarity | 0.90 to 1.10 | 0.964 | 0.906 | 0.984 |
 | `bias` | 11,508 um2 | master current over vref across its rsil | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |
