@@ -185,8 +185,8 @@ for centre in (bar_left + 0.3, bar_right - 0.3):
 box("Metal3", NBIAS_X[0], pads[0][1], pads[-1][2], pads[0][3])
 
 # nbias bank at the foot of the column: gates joined over the fingers, sources and drains down to gnd.
-# A 40 um finger is longer than LU.b's 20 um reach from its ends, so the
-# fingers stand apart with a substrate tie column between each two.
+# Ties at the ends of a 40 um finger leave its middle over LU.b's 20 um away,
+# so the fingers stand apart with a substrate tie column between each two.
 bank_strips, bank_gates = [], []
 finger_x = COLUMN_X
 for finger_index in range(BANK_FINGERS):

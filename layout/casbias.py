@@ -206,8 +206,9 @@ load_low, load_high = resistor("rsil", LOAD, RSIL_X, load_y)
 
 def bank_row(y, mirror):
     """Four bank fingers in a row from DEVICE_X, with their Activ from y up.
-    A 40 um finger is longer than LU.b's 20 um reach from its ends, so the
-    fingers stand apart with a substrate tie column between each two.
+    Ties at the ends of a 40 um finger leave its middle over LU.b's 20 um
+    away, so the fingers stand apart with a substrate tie column between
+    each two.
     Returns the strips, the gates and the tie columns' x."""
     strips, gates, ties = [], [], []
     x = DEVICE_X

@@ -15,7 +15,7 @@ SUPPLY_FINGERS = 4                  # xsupply
 MIM = {"w": "74u", "l": "74u"}      # xacross, vlp over vln
 FINGERS_A_DEVICE = 12               # fingers of a rail bank in one column
 FINGERS_A_CELL = 2                  # fingers of one nmosHV PCell
-TIE = {"w": 1.0, "space": 0.6}      # tie column between PCells, and its space to their Activ
+TIE = {"w": 1.0, "space": 0.6}      # tie column on each side of a PCell, and its space to its Activ
 COLUMNS = RAIL_FINGERS // FINGERS_A_DEVICE
 
 # Floor plan, in um. Two rows of four devices, vln below and vlp above, each
@@ -118,8 +118,8 @@ def label(text, x, y):
 
 
 def bank(fingers, x, y):
-    """A device of gate-oxide fingers at x, y: PCells of two fingers with tie
-    columns between them, gate buses under and over it on Metal2, and Metal2
+    """A device of gate-oxide fingers at x, y: PCells of two fingers between
+    tie columns, gate buses under and over it on Metal2, and Metal2
     straps over its sources, drains and ties reaching into the gaps on both
     sides. Returns the device outline."""
     cell = device("nmosHV", {"w": f"{FINGERS_A_CELL * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u",
@@ -137,7 +137,7 @@ def bank(fingers, x, y):
         place(cell, cell_x, y)
         gates += [g.moved(db.DVector(cell_x, y)) for g in shapes(cell, "GatPoly")]
         strips += [s.moved(db.DVector(cell_x, y)) for s in shapes(cell, "Metal1")]
-    if len(gates) != fingers or len(strips) != fingers + fingers // FINGERS_A_CELL:
+    if len(gates) != fingers or len(strips) != fingers + cells:
         raise RuntimeError("unexpected nmosHV fingers")
     outline = bank_outline(fingers).moved(db.DVector(x, y))
     box("ThickGateOx", outline.left, outline.bottom, outline.right, outline.top)
@@ -177,7 +177,7 @@ def bank(fingers, x, y):
 cell_probe = device("nmosHV", {"w": f"{FINGERS_A_CELL * FINGER_WIDTH}u", "l": f"{FINGER_LENGTH}u",
                                "ng": FINGERS_A_CELL})
 cell_activ = shapes(cell_probe, "Activ")
-cell_pitch = cell_activ[-1].right - cell_activ[0].left + 2 * TIE["space"] + TIE["w"]
+cell_pitch = max(a.right for a in cell_activ) - min(a.left for a in cell_activ) + 2 * TIE["space"] + TIE["w"]
 
 
 def bank_outline(fingers):
